@@ -1,0 +1,54 @@
+PYTHON ?= python3
+CONFIG := signoff/komgatelna.toml
+BUILD := build
+VVP := $(BUILD)/rtl/cal_sar.vvp
+STAT := $(BUILD)/rtl/cal_sar_stat.json
+TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl gmid test unit signoff wake pending clean
+
+all: rtl
+
+# LOGIC FOR D_COSIM
+rtl: $(VVP) $(STAT)
+
+$(VVP): rtl/cal_sar.sv rtl/cal_sar_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s cal_sar_cosim rtl/cal_sar_cosim.sv rtl/cal_sar.sv
+
+# the cell tally feeds the logic's leakage in the wake bench's standby current
+$(STAT): rtl/cal_sar.sv
+	mkdir -p $(dir $@)
+	yosys -q -p "read_verilog -sv rtl/cal_sar.sv; synth -top cal_sar; \
+	  dfflibmap -liberty $(TT_LIB); abc -liberty $(TT_LIB); opt_clean; \
+	  tee -q -o $@ stat -json" > $(BUILD)/rtl/synth.log
+
+# GM/ID CURVES
+gmid:
+	mkdir -p $(BUILD)/char
+	cd $(BUILD)/char && ngspice -b ../../char/gmid.sp > gmid.log
+	$(PYTHON) scripts/gmid_plot.py $(BUILD)/char doc/gmid.png
+
+# TESTS
+unit: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: unit signoff pending
+
+pending:
+	@echo "== signoff/pending =="
+	@cat signoff/pending
+
+# MAIN JOB: WHOLE CIRCUIT AT TT
+wake: rtl
+	signoff sim $(CONFIG) wake --corner tt
+
+clean:
+	rm -rf $(BUILD)

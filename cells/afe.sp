@@ -1,0 +1,28 @@
+.subckt afe rf_in rf_out sw_en rep_en strobe code0 code1 code2 code3 guard pass vdd vss
+.param lg=6n
+
+* LG MODEL, Q = 10 AT 2.44 GHZ, OFF CHIP
+llg rf_in lg_mid {lg}
+rlg lg_mid pad {2*3.14159265*2.44e9*lg/10}
+
+* RF CORE
+xcore pad rf_out drain vb1 vb2 vbsink en_b trise trise_b vdd vss core
+
+* BIAS AND WAKE-UP PULSE
+xdrivers sw_en en en_b vdd vss drivers
+xbias en en_b trise trise_b rep_en rep_en_b vb1 vb2 vbsink vbrep vdd vss bias
+xdac en en_b code0 code1 code2 code3 guard starve vdd vss dac
+xpulse en starve trise trise_b vdd vss pulse
+
+* CALIBRATION
+xrepinv rep_en vss vss vdd vdd rep_en_b sky130_fd_sc_hd__inv_2
+xreplica vbrep rep_en_b rep_out vdd vss replica
+xcomp rep_out drain strobe pass vdd vss comp
+
+* WIRE LOADS
+* drain to the comparator and replica runs about 60 um beside the core
+cw_drain drain vss 8f
+cw_rep rep_out vss 4f
+cw_trise trise vss 6f
+cw_triseb trise_b vss 6f
+.ends afe

@@ -1,0 +1,185 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SCRIPTS = os.path.join(os.path.dirname(HERE), "scripts")
+sys.path.insert(0, SCRIPTS)
+
+import logic_leakage  # noqa: E402
+import slot_measure as sm  # noqa: E402
+import wake_figures as wf  # noqa: E402
+
+F = sm.F_TONE
+STEP = 1 / F / 32
+EMF = 0.02
+
+
+def slot_output(t, rise, fall, offset0=0.0, tau_mean=0.0, amp=0.05, tau_amp=0.0):
+    """Output of one slot: mean decays from offset0, amplitude rises to amp, zero outside."""
+    local = t - rise
+    on = (local >= 0) & (t < fall)
+    mean = 0.8 + (offset0 * np.exp(-local / tau_mean) if tau_mean else 0.0)
+    envelope = amp * (1 - np.exp(-local / tau_amp)) if tau_amp else amp
+    return np.where(on, mean + envelope * np.sin(2 * np.pi * F * t), 0.0)
+
+
+def test_settle_mean_known_time():
+    t = np.arange(0, 200e-9, STEP)
+    tau = 10e-9
+    x = slot_output(t, 10e-9, 170e-9, offset0=0.1, tau_mean=tau)
+    expected = tau * np.log(0.1 / sm.MEAN_TOL_V) * 1e9
+    assert sm.settle_ns(t, x, 10e-9, 170e-9) == pytest.approx(expected, abs=0.5)
+
+
+def test_settle_amplitude_known_time_and_later_of_two():
+    t = np.arange(0, 200e-9, STEP)
+    x = slot_output(t, 10e-9, 170e-9, offset0=0.1, tau_mean=2e-9, amp=0.05, tau_amp=6e-9)
+    expected = 6.0 * np.log(1 / (1 - 10 ** (-1 / 20)))
+    assert sm.settle_ns(t, x, 10e-9, 170e-9) == pytest.approx(expected, abs=0.5)
+
+
+def test_settle_from_rise_not_fall():
+    t = np.arange(0, 400e-9, STEP)
+    x = slot_output(t, 100e-9, 260e-9, offset0=0.1, tau_mean=5e-9)
+    early = sm.settle_ns(t, x, 100e-9, 260e-9)
+    assert early == pytest.approx(5 * np.log(0.1 / 0.015), abs=0.5)
+
+
+def test_gain_factor_of_two():
+    t = np.arange(0, 200e-9, STEP)
+    x = slot_output(t, 10e-9, 170e-9, amp=EMF)
+    assert sm.least_gain_db(t, x, 10e-9, EMF) == pytest.approx(20 * np.log10(2), abs=0.05)
+
+
+def test_gain_takes_the_least_window():
+    t = np.arange(0, 200e-9, STEP)
+    x = slot_output(t, 10e-9, 170e-9, amp=EMF)
+    dip = (t > 10e-9 + 80e-9) & (t < 10e-9 + 85e-9)
+    x[dip] = 0.8 + (x[dip] - 0.8) / 2
+    assert sm.least_gain_db(t, x, 10e-9, EMF) == pytest.approx(0.0, abs=0.05)
+
+
+def test_pulse_width_and_edges():
+    t = np.arange(0, 100e-9, 10e-12)
+    trise = np.where((t > 20e-9) & (t < 27.5e-9), 1.8, 0.0)
+    assert sm.pulse_width_ns(t, trise, 20e-9, 90e-9, 0.9) == pytest.approx(7.5, abs=0.02)
+    assert sm.pulse_width_ns(t, np.zeros_like(t), 20e-9, 90e-9, 0.9) == 0.0
+    falls = sm.crossings(t, trise, 0.9, rising=False)
+    assert falls[0] == pytest.approx(27.5e-9, abs=20e-12)
+
+
+def test_average_power_window():
+    t = np.linspace(0, 1e-6, 1001)
+    p = np.where(t < 0.5e-6, 2.0, 4.0)
+    assert sm.average(t, p, 0.25e-6, 0.75e-6) == pytest.approx(3.0, rel=1e-2)
+    with pytest.raises(sm.MeasureError):
+        sm.average(t, p, 0.5e-6, 2e-6)
+
+
+def wake_table(settles, gains):
+    """A whole wake record: one trial, cal_done, then operating slots with given settle and gain."""
+    t = np.arange(0, 2.65e-6, STEP)
+    vdig = 1.8
+    rises = [0.5e-6 + k * 0.5e-6 for k in range(4)]
+    sw = np.zeros_like(t)
+    out = np.zeros_like(t)
+    trise = np.zeros_like(t)
+    for rise, tau, gain in zip(rises, settles, gains):
+        sw[(t >= rise) & (t < rise + 150e-9)] = vdig
+        out += slot_output(t, rise, rise + 150e-9, offset0=0.1, tau_mean=tau,
+                           amp=EMF / 2 * 10 ** (gain / 20))
+        trise[(t >= rise) & (t < rise + 6e-9)] = vdig
+    sw_en = sw.copy()
+    sw_en[(t >= 0.1e-6) & (t < 0.25e-6)] = vdig
+    out += slot_output(t, 0.1e-6, 0.25e-6, offset0=0.1, tau_mean=8e-9, amp=EMF)
+    trise[(t >= 0.1e-6) & (t < 0.104e-6)] = vdig
+    done = np.where(t > 0.4e-6, vdig, 0.0)
+    table = {"time": t, "rf_out": out, "sw": sw, "sw_en": sw_en, "cal_done": done,
+             "cal_fail": np.zeros_like(t), "code0": done, "code1": np.zeros_like(t),
+             "code2": done, "code3": np.zeros_like(t), "trise": trise, "vb1": 0.6 + 0 * t,
+             "i_vdd": np.where(sw > 0, -5e-3, -2e-6), "i_vdig": -1e-6 + 0 * t}
+    return table, {"vdd": 1.8, "vdig": vdig, "emf": EMF}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_slot_in_both_orders(order):
+    settles = [3e-9, 9e-9, 4e-9, 5e-9][::order]
+    gains = [12.0, 13.0, 11.0, 12.5][::order]
+    table, params = wake_table(settles, gains)
+    figures = dict(wf.wake_figures(table, params))
+    assert figures["settle_ns"] == pytest.approx(9 * np.log(0.1 / 0.015), abs=0.5)
+    assert figures["gain_db"] == pytest.approx(11.0, abs=0.1)
+    assert figures["code"] == 5
+    assert figures["trials"] == 1
+    assert figures["trise_trial1_ns"] == pytest.approx(4.0, abs=0.05)
+    assert figures["trise_slot1_ns"] == pytest.approx(6.0, abs=0.05)
+    assert figures["settle_mid_ns"] == pytest.approx(8 * np.log(0.1 / 0.015), abs=0.5)
+    on_share = 150 / 500
+    power = 1.8 * (5e-3 * on_share + 2e-6 * (1 - on_share)) + 1.8 * 1e-6
+    assert figures["p_avg_mw"] == pytest.approx(power * 1e3, rel=0.02)
+    assert figures["i_off_circuit_ua"] == pytest.approx(3.0, rel=0.02)
+
+
+def test_missing_column_fails():
+    table, params = wake_table([3e-9] * 4, [12.0] * 4)
+    del table["trise"]
+    with pytest.raises(sm.MeasureError):
+        wf.wake_figures(table, params)
+
+
+def test_too_few_operating_slots_fails():
+    table, params = wake_table([3e-9] * 4, [12.0] * 4)
+    table["sw"][table["time"] > 1.9e-6] = 0.0
+    with pytest.raises(sm.MeasureError):
+        wf.wake_figures(table, params)
+
+
+def test_read_table_rejects_garbled(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v\n" + "".join(f"{k}e-9 {k}\n" for k in range(20)))
+    assert len(sm.read_table(good)["v"]) == 20
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" time v\n" + "".join(f"{k}e-9 {k}\n" for k in range(20)) + "1e-7 nan?\n")
+    with pytest.raises(sm.MeasureError):
+        sm.read_table(garbled)
+    with pytest.raises(sm.MeasureError):
+        sm.read_table(tmp_path / "absent.txt")
+
+
+def test_main_fails_without_input(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="27")
+    result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "wake_figures.py")],
+                            env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+
+
+LIBERTY = """library (x) {
+  leakage_power_unit : "1nW";
+  cell ("a_1") { area : 1; cell_leakage_power : 2.0; }
+  cell ("b_1") { area : 1; }
+  cell ("c_1") { cell_leakage_power : 5.0; }
+}
+"""
+
+
+def test_leakage_sum_and_unit():
+    leakage = logic_leakage.cell_leakage_nw(LIBERTY)
+    assert leakage == {"a_1": 2.0, "c_1": 5.0}
+    assert logic_leakage.total_leakage_ua({"a_1": 3, "c_1": 2}, leakage, 2.0) == pytest.approx(8e-3)
+    with pytest.raises(logic_leakage.LeakageError):
+        logic_leakage.total_leakage_ua({"b_1": 1}, leakage, 2.0)
+    with pytest.raises(logic_leakage.LeakageError):
+        logic_leakage.cell_leakage_nw(LIBERTY.replace("1nW", "1pW"))
+
+
+def test_leakage_corner_views():
+    assert logic_leakage.liberty_for("ff", "105").endswith("ff_100C_1v95.lib")
+    assert logic_leakage.liberty_for("ff", "-40").endswith("ff_n40C_1v95.lib")
+    assert logic_leakage.liberty_for("ss", "105").endswith("ss_100C_1v60.lib")
+    with pytest.raises(logic_leakage.LeakageError):
+        logic_leakage.liberty_for("nokit", "27")
