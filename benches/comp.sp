@@ -1,7 +1,7 @@
 komgatelna comp: input-referred offset from a slow ramp, filters included
 .option num_threads=1
 
-.param vcm=1.0
+.param vcm=1.24
 .param span=15m
 .param tramp=1.5u
 .param tstart=20n

@@ -1,5 +1,5 @@
 .subckt afe rf_in rf_out sw_en rep_en strobe code0 code1 code2 code3 guard pass vdd vss
-.param lg=6n
+.param lg=9.5n
 
 * LG MODEL, Q = 10 AT 2.44 GHZ, OFF CHIP
 llg rf_in lg_mid {lg}

@@ -12,7 +12,7 @@ xdn1 gate1 trise_b gate1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=
 xdp1 gate1 trise gate1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * BUFFER GATE
-* RB2 51 kohm, with about 0.9 pF on gate2; vb2 is near 1.2 V, so the PMOS half carries it
+* RB2 51 kohm, with about 0.75 pF on gate2; vb2 is near 1.2 V, so the PMOS half carries it
 xrb2 vb2 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xtn2 vb2 trise gate2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xtp2 vb2 trise_b gate2 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Plot the nfet_01v8 gm/ID curves written by char/gmid.sp."""
 
 import pathlib
 import sys
