@@ -88,7 +88,7 @@ let code2 = v(code2)
 let code3 = v(code3)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata wake.txt rf_out sw sw_en cal_done cal_fail code0 code1 code2 code3 trise vb1 i_vdd i_vdig
 echo "vdd = $&vdd_run" > params.txt
 echo "vdig = $&vdig_run" >> params.txt

@@ -20,8 +20,8 @@ part stands in ``signoff/pending``.
      - The replica sat at the drain's final value. The drain approaches from above, so with a
        zero-mean offset half the mismatch samples never pass and the search ends at 15.
      - high
-     - The replica reads high by delta (a shorter load resistor than the scaled RL). The guard
-       is a width ratio of 1.5. A found code of 15 or cal_fail makes the wake bench fail.
+     - The replica reads high by delta (load units 10% shorter than the scaled RL). The guard
+       is a width ratio of 1.8. A found code of 15 or cal_fail makes the wake bench fail.
      - ``wake`` at every corner and in the 10-sample mismatch run (rows code_range, settle,
        settle_mismatch). The replica-low case is the planted fault of the replica, not built yet.
    * - R2
@@ -41,7 +41,8 @@ part stands in ``signoff/pending``.
    * - R4
      - A guard of fixed codes is not a fixed time across corners.
      - medium
-     - guard scales the DAC's unit current to about 2/3, so the width grows by 1.5 at every code.
+     - guard scales the DAC's unit current to about 1/1.8, so the width grows by 1.74 to 1.85 at
+       every code (1.8 rather than 1.5, because the buffer gate settles after the drain).
      - ``pulse.guard_ratio`` at every corner. ``wake`` at ss_cold and ff_cold.
    * - R5
      - An NMOS switch on vb2 (near 1.1 V) cuts off at ss_cold.

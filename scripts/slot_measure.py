@@ -30,8 +30,12 @@ def read_table(path):
         raise MeasureError(f"{path}: a row is not numeric")
     if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 10:
         raise MeasureError(f"{path}: {len(rows)} rows do not match the {len(header)} columns")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time is not increasing")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # Points closer than the printed precision share a time stamp: keep the last of each.
+    keep = np.append(step > 0, True)
+    data = data[keep]
     return {name: data[:, index] for index, name in enumerate(header)}
 
 

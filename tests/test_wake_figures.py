@@ -148,6 +148,20 @@ def test_read_table_rejects_garbled(tmp_path):
         sm.read_table(garbled)
     with pytest.raises(sm.MeasureError):
         sm.read_table(tmp_path / "absent.txt")
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text(" time v\n" + "".join(f"{k}e-9 {k}\n" for k in range(20)) + "1e-9 3\n")
+    with pytest.raises(sm.MeasureError):
+        sm.read_table(backwards)
+
+
+def test_read_table_merges_equal_time_stamps(tmp_path):
+    repeated = tmp_path / "repeated.txt"
+    rows = [f"{k}e-9 {k}\n" for k in range(20)]
+    rows.insert(4, "4e-9 99\n")
+    repeated.write_text(" time v\n" + "".join(rows))
+    table = sm.read_table(repeated)
+    assert len(table["time"]) == 20
+    assert table["v"][4] == 4
 
 
 def test_main_fails_without_input(tmp_path):

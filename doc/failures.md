@@ -46,3 +46,48 @@ note says otherwise.
   Fix: 1/0.5 units, about 5 sigma.
 - **Pulse bench took 7.5 minutes.** A 10 ps step was forced over the whole run, and a plain 0.5 ns
   step gave an 11% error in slot 1. Fix: `trtol=1` and a 1 ns step limit (12 s a run).
+
+## RF path and bias
+
+- **Reference took 33 ns to start.** The first start-up circuit was a static detector on vn, which
+  released before vp had come down. Fix: a 0.7 ns one-shot on the rising edge of en pulls vp and vpb
+  down and vn up, and the static detector stays for power-up.
+- **Reference 3% off at the end of trise (settle 16.7 ns in the startup bench).** The boost current
+  dropped the shared bias rail by 27 mV and its switching kicked vp. Fix: the boost has its own
+  header rail and its own mirror gate, vpb.
+- **2.2% bump on vn.** vpb was first made by a copy of Mn2 gated by vn, which coupled vpb's steps
+  back into vn. Fix: vpb is derived through a PMOS and NMOS mirror (vq).
+- **NF of 4.56 dB.** The x48 sink mirror of the buffer carried the noise of the vbsink diode and its
+  PMOS source. Fix: a 4 kohm and 0.52 pF filter on the sink gate, giving 3.3 dB.
+- **Buffer gate 270 mV behind vb2.** TG2 was too small and the vb2 boost (x3) too weak. Fix: a
+  32 um PMOS in TG2 and a x10 boost copy.
+- **Gate1 60 mV short at ss_cold after 6 ns.** The PMOS half of TG1 is off at 0.8 V there. Fix:
+  16 um and 16 um switches with half-size charge dummies.
+- **vb2 21 mV off under boost at ff_hot.** The vpb to vp ratio drifted over corners and the switch
+  fingers were of mixed widths. Fix: the main vb1, vb2 and vbrep sources on vpb too, equal finger
+  widths and a doubled boost header.
+- **IM3 slope of 3.66 at ff_cold.** The -35 and -25 dBm pair was outside the 3:1 region, so the
+  script refused it. Fix: tones at -40 and -30 dBm.
+- **S11 of -4.9 dB at tt with Lg = 6 nH.** The placeholder Lg of the analog top did not match the
+  sized LNA. Fix: Lg = 9.5 nH (S11 -20 dB at tt).
+
+## Whole circuit
+
+- **The logic ran at about twice the clock rate.** The d_cosim input bridge had an unknown band
+  between 30% and 70% of vdig, and the clock gate's edge passed through X. Verilog counts both 0 to
+  X and X to 1 as rising edges. Fix: one threshold at vdig/2 on every input bridge.
+- **Wake run of 6.6 minutes.** A 25 ps step limit was forced over the whole 4.5 us. Fix: the step
+  is left to the truncation error with a 0.5 ns limit, so it is fine only while the tone is on
+  (3.5 minutes).
+- **Replica 40 mV below the drain.** The LNA's RL and header changed after the replica was scaled.
+  Fix: the replica follows them (RL units 10% shorter than RL, header 105 um).
+- **Calibration chose code 0 and settling took 112 ns.** The reference's one-shot kick drove vp and
+  vpb past their final values, so vb1 overshot by 40 mV for the first 3 ns. A short trise left gate1
+  high and the drain low, which the comparator takes as a pass, so every trial passed. Fix: the vpb
+  kick device halved (1 um), so vb1 approaches from below and short pulses fail. The startup figure
+  stays at 3.5 ns.
+- **Settling of 56 ns at the found code 10.** The buffer gate settles after the drain, because vb2 is
+  the slowest bias line and the drain's 0.6 V fall couples into gate2 through Cc2. The comparison
+  watches only the drain, so it passes before gate2 is ready. Fix for this cut: the guard switches
+  ten diode units instead of six, for a width ratio of 1.8 instead of 1.5 (settle 16.4 ns at tt).
+  A faster vb2 line, which would let the ratio return to 1.5, is not built.
