@@ -48,7 +48,7 @@ pending:
 
 # MAIN JOB: WHOLE CIRCUIT AT TT
 wake: rtl
-	signoff sim $(CONFIG) wake --corner tt
+	signoff sim $(CONFIG) wake --corner tt --samples 0
 
 clean:
 	rm -rf $(BUILD)

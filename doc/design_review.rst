@@ -21,15 +21,17 @@ part stands in ``signoff/pending``.
        zero-mean offset half the mismatch samples never pass and the search ends at 15.
      - high
      - The replica reads high by delta (load units 10% shorter than the scaled RL). The guard
-       is a width ratio of 1.8. A found code of 15 or cal_fail makes the wake bench fail.
+       is a width ratio of 1.8. A found code of 15 fails the code_range row.
      - ``wake`` at every corner and in the 10-sample mismatch run (rows code_range, settle,
-       settle_mismatch). The replica-low case is the planted fault of the replica, not built yet.
+       settle_mismatch). The fault ``replica_reads_low`` draws the replica's M1 copy twice too
+       wide, and must fail code_range.
    * - R2
      - Four SAR trials return a failing code (L = 9 gives 8), and "none passes" wraps to 0.
      - high
      - The search keeps the largest failing code M and applies M + 1, with a fifth trial at
        code 0 when M = 0, and code 15 with cal_fail when 15 fails.
-     - ``tb/cal_sar_tb.sv`` through ``tests/test_logic.py``: L = 0, 1, 8, 9, 15 and none.
+     - ``tb/cal_sar_tb.sv`` through ``tests/test_logic.py``: L = 0, 1, 8, 9, 15 and none. The
+       fault ``sar_applies_failing_code`` applies M instead of M + 1 and must fail that test.
    * - R3
      - With the clock running in standby the logic's flops draw 40 to 55 uA, which d_cosim
        does not show.
@@ -94,8 +96,9 @@ part stands in ``signoff/pending``.
      - high
      - The DAC has its own reference whose current keeps the width nearly flat over
        temperature.
-     - ``pulse`` widths at -40, 27 and 105 C. The wake runs that operate at the other end of
-       the temperature range are not built yet.
+     - Scratch runs of the ``pulse`` bench at -40, 27 and 105 C: -2.6% to +4.3% at a fixed code.
+       The wake runs that operate at the other end of the temperature range are not built yet
+       (``wake-cross-temperature`` in ``signoff/pending``).
    * - S2
      - Gv, S11 and NF are held only on the schematic afe, so a layout that moves S11 at ss_hot
        would still pass.
@@ -109,4 +112,5 @@ part stands in ``signoff/pending``.
      - high
      - Each boost branch is a scaled copy of its mirror branch, source and diode together,
        so the final vb1 and vb2 do not move.
-     - The ``startup`` bench and ``wake.vb1_ts_v``.
+     - The project row ``boost_gate1_error`` (``startup.gate1_err_mv`` within 5 mV, 2 ns after a
+       15 ns trise) at every corner, and ``wake.vb1_ts_v``.

@@ -28,29 +28,31 @@ cover them) and `failures.md` (what failed on the way, and the fix).
 ## Results
 
 All figures below are from the schematic (transistor netlists with junction areas and estimated
-wire loads) at the typical corner (tt, 1.8 V, 27 C), from `signoff run signoff/komgatelna.toml`.
-Nothing is extracted yet and the Verilog-A model is not built. The other corners, the mismatch run
-and every unmet row are listed in `signoff/pending`.
+wire loads), from `signoff run signoff/komgatelna.toml`, at the typical corner (tt, 1.8 V, 27 C)
+and, in the last column, over the five corners of the locked limits. Nothing is extracted yet, and
+the Verilog-A model is not built. Every unmet row and every part not built is in `signoff/pending`.
 
-| Figure | Limit | tt, schematic | Run |
-|---|---|---|---|
-| Gv at 2.44 GHz | at least 10 dB | 13.8 dB | `ac` |
-| S11, 2.405 to 2.48 GHz | at most -7 dB | -20.2 dB | `ac` |
-| NF, 2.405 to 2.48 GHz | at most 5 dB | 3.3 dB | `noise` |
-| IIP3, 2.42 and 2.46 GHz | at least -12 dBm | -4.7 dBm | `iip3` |
-| Stability, least mu | at least 1 | 1.45 | `stab` |
-| Reference start-up | at most 10 ns | 3.5 ns | `startup` |
-| Comparator offset sigma, 30 samples | at most 3 mV | 1.5 mV | `comp` |
-| Calibrated code | 1 to 14 | 10 | `wake` |
-| Wake-up after calibration | at most 20 ns | 16.4 ns | `wake` |
-| Wake-up at mid code before calibration | reported | 123 ns | `wake` |
-| Least gain, 20 to 150 ns of the slot | at least 10 dB | 13.5 dB | `wake` |
-| Average power, four slots | at most 4 mW | 3.10 mW | `wake` |
-| Supply current with Switch low | at most 10 uA | 0.78 uA | `wake` |
+| Figure | Limit | tt | Five corners | Bench |
+|---|---|---|---|---|
+| Gv at 2.44 GHz | at least 10 dB | 13.8 dB | 12.7 to 15.4 dB | `ac` |
+| S11, 2.405 to 2.48 GHz | at most -7 dB | -20.2 dB | worst -10.0 dB (ff_hot) | `ac` |
+| NF, 2.405 to 2.48 GHz | at most 5 dB | 3.3 dB | worst 4.5 dB (ss_hot) | `noise` |
+| IIP3, 2.42 and 2.46 GHz | at least -12 dBm | -4.3 dBm | no figure at ff_cold (pending) | `iip3` |
+| Stability, least mu | at least 1 | 1.45 | least 1.38 (ss_cold) | `stab` |
+| Reference start-up | at most 10 ns | 3.5 ns | at most 4.3 ns | `startup` |
+| Comparator offset sigma, 30 samples | at most 3 mV | 1.6 mV | tt only | `comp` |
+| Calibrated code | 1 to 14 | 10 | 7 to 13 | `wake` |
+| Wake-up after calibration | at most 20 ns | 16.4 ns | 13.9 to 54.1 ns, missed at ss_cold and ff_hot | `wake` |
+| Wake-up, 10 mismatch samples | at most 20 ns | 15.6 to 63.9 ns | tt only, 9 samples miss | `wake` |
+| Wake-up at mid code before calibration | reported | 123 ns | 86 to 127 ns | `wake` |
+| Least gain, 20 to 150 ns of the slot | at least 10 dB | 13.5 dB | at least 12.0 dB | `wake` |
+| Average power, four slots | at most 4 mW | 3.10 mW | tt only | `wake` |
+| Supply current with Switch low | at most 10 uA | 0.78 uA | at most 5.0 uA (ff_hot) | `wake` |
 
 The wake bench is the whole circuit: every analog block as transistors, the kit's interface cells
 and clock gate (sky130_fd_sc_hd, transistor netlists), and the logic through d_cosim. A -40 dBm
-tone at 2.44 GHz is applied in every on window. A wake run takes about 3.5 minutes on one core.
+tone at 2.44 GHz is applied in every on window. A wake run takes about 3.5 minutes on one core,
+and the whole `signoff run` about 18 minutes on 8 cores, faults included.
 
 ## Use
 

@@ -91,3 +91,26 @@ note says otherwise.
   watches only the drain, so it passes before gate2 is ready. Fix for this cut: the guard switches
   ten diode units instead of six, for a width ratio of 1.8 instead of 1.5 (settle 16.4 ns at tt).
   A faster vb2 line, which would let the ratio return to 1.5, is not built.
+- **Wake run post script failed at ss_cold, ff_hot and four mismatch samples.** wrdata printed time
+  with 7 digits, so two points a fraction of a picosecond apart shared a time stamp, and the reader
+  refused the file as not increasing. Fix: 10 digits in the deck, and the reader keeps the last
+  point of a repeated time stamp (time that runs backwards still fails).
+
+## Open
+
+- **Settling at ss_cold (54 ns), ff_hot (34 ns) and in mismatch (up to 64 ns).** In every failing run
+  the output mean steps 20 to 40 mV low when trise ends, even after a 16.8 ns pulse at ss_cold, and
+  recovers with a time constant near RB C (35 to 40 ns). The step is an error left on the gates when
+  the switches open: the boost copies and the switches' charge leave gate1 and gate2 a few mV from
+  their final bias, and gate1's error is multiplied by gm RL (about 7) at the drain. A longer pulse
+  does not remove it. The likely fix is to turn the boost off a few ns before the switches open, so
+  the gates settle on the unboosted mirrors first. Not tried yet.
+- **Replica against the LNA in mismatch.** The vb1 and vbrep diodes are 5 um devices at 75 uA. In 15
+  mismatch seeds of a scratch run, the LNA current through its own mirror spread from 3.1 to 4.2 mA
+  (about 8% sigma, 45 mV at the drain), and the replica path has its own spread, against a delta of
+  about 40 mV. Calibration then passes or fails on mismatch rather than on settling.
+- **The comparison passes on the drain's undershoot.** With the replica drawn 10% low of the drain's
+  final value (a first version of the replica fault), calibration still passed at code 12 at tt,
+  because after the longer pulses the drain at t_s sits below its final value. The drain does not
+  always approach from above, as the plan assumed. The fault now uses a replica that reads far low,
+  and the undershoot itself belongs to the step described above.
