@@ -1,6 +1,12 @@
 """Slot measurements on a wake transient: settling, gain, pulse width, power."""
 
+import os
+import sys
+
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench_io  # noqa: E402
 
 F_TONE = 2.44e9
 MEAN_TOL_V = 0.015
@@ -16,26 +22,10 @@ class MeasureError(Exception):
 
 def read_table(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if not header or header[0] != "time":
+    header, data = bench_io.read_table(path, MeasureError, rows=10)
+    if header[0] != "time":
         raise MeasureError(f"{path}: no header line starting with 'time'")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path}: a row is not numeric")
-    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 10:
-        raise MeasureError(f"{path}: {len(rows)} rows do not match the {len(header)} columns")
-    step = np.diff(data[:, 0])
-    if np.any(step < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    # Points closer than the printed precision share a time stamp: keep the last of each.
-    keep = np.append(step > 0, True)
-    data = data[keep]
+    data = bench_io.merge_time_stamps(data, path, MeasureError)
     return {name: data[:, index] for index, name in enumerate(header)}
 
 

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 
 import os
-import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench_io  # noqa: E402
 
 NAMES = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
 
@@ -15,19 +17,8 @@ class FigureError(Exception):
 
 def read_sparams(path):
     """Frequency and the four complex S-parameters from wrdata's complex columns."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise FigureError(f"cannot read {path}: {error}") from error
     expected = ["frequency"] + [name for name in NAMES for _ in range(2)]
-    if len(lines) < 3 or [name.lower() for name in lines[0].split()] != expected:
-        raise FigureError(f"{path}: expected columns {' '.join(expected)}")
-    try:
-        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise FigureError(f"{path}: garbled data ({error})") from error
-    if data.ndim != 2 or data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
-        raise FigureError(f"{path}: garbled data")
+    _, data = bench_io.read_table(path, FigureError, expected)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise FigureError(f"{path}: frequency is not increasing")
     frequency = data[:, 0]
@@ -48,15 +39,10 @@ def figures(frequency, sparams):
 
 
 def main(argv):
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(*read_sparams(folder / "sparams.dat"))
-    except FigureError as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    def compute(folder):
+        return figures(*read_sparams(folder / "sparams.dat"))
+
+    return bench_io.run_post("stability", compute, FigureError, argv)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 
 import os
-import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench_io  # noqa: E402
 
 COLUMNS = ("time", "v(vdd)", "v(en)", "v(trise)", "v(xbias.vrs)", "v(vb1)", "v(vb2)",
            "v(xcore.gate1)", "v(xcore.gate2)")
@@ -20,26 +22,8 @@ class FigureError(Exception):
 
 
 def read_waves(path):
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise FigureError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
-        raise FigureError(f"{path}: no data")
-    names = tuple(lines[0].split())
-    if names != COLUMNS:
-        raise FigureError(f"{path}: columns {names}, expected {COLUMNS}")
-    try:
-        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise FigureError(f"{path}: garbled data ({error})") from error
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
-        raise FigureError(f"{path}: garbled data")
-    step = np.diff(data[:, 0])
-    if np.any(step < 0):
-        raise FigureError(f"{path}: time runs backwards")
-    # ngspice writes a breakpoint twice; keep the later sample
-    data = data[np.append(step > 0, True)]
+    _, data = bench_io.read_table(path, FigureError, COLUMNS)
+    data = bench_io.merge_time_stamps(data, path, FigureError)
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
@@ -113,15 +97,10 @@ def figures(waves):
 
 
 def main(argv):
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(read_waves(folder / "startup.dat"))
-    except FigureError as error:
-        print(f"startup_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    def compute(folder):
+        return figures(read_waves(folder / "startup.dat"))
+
+    return bench_io.run_post("startup_figures", compute, FigureError, argv)
 
 
 if __name__ == "__main__":

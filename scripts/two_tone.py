@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 
 import os
-import pathlib
 import re
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench_io  # noqa: E402
 
 WINDOW = 50e-9          # whole periods of every tone on the 20 MHz grid
 TONE_LOW = 2.42e9
@@ -19,15 +21,7 @@ class FigureError(Exception):
 
 
 def read_output(path):
-    lines = path.read_text().splitlines()
-    if len(lines) < 3 or lines[0].split() != ["time", "v(rf_out)"]:
-        raise FigureError(f"{path}: not a time and v(rf_out) table")
-    try:
-        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise FigureError(f"{path}: garbled data ({error})") from error
-    if data.ndim != 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise FigureError(f"{path}: garbled data")
+    _, data = bench_io.read_table(path, FigureError, ["time", "v(rf_out)"])
     return data[:, 0], data[:, 1]
 
 
@@ -87,15 +81,7 @@ def figures(folder):
 
 
 def main(argv):
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(folder)
-    except (FigureError, OSError) as error:
-        print(f"two_tone: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return bench_io.run_post("two_tone", figures, (FigureError, OSError), argv)
 
 
 if __name__ == "__main__":
