@@ -1,7 +1,7 @@
 .subckt comp inp inn strobe out vdd vss
 
 * INPUT FILTERS
-* R 1.6 kohm with C 1 pF puts the pole near 100 MHz, so a 2.44 GHz swing is cut by about 24
+* R 1.6 kohm with C 1 pF puts the pole near 100 MHz, so a 2.44 GHz swing is cut about 24 times
 xrfp inp inpf vss sky130_fd_pr__res_high_po w=1.41 l=5.9
 xrfn inn innf vss sky130_fd_pr__res_high_po w=1.41 l=5.9
 xcfp inpf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -50,7 +50,8 @@ part stands in ``signoff/pending``.
      - An NMOS switch on vb2 (near 1.1 V) cuts off at ss_cold.
      - medium
      - Both bypass switches are CMOS transmission gates on trise and trise_b.
-     - ``wake`` at ss_cold. The crossing run at ss, -40 C, 1.71 V is not run yet.
+     - ``wake`` at ss_cold (1.71 V, -40 C), and ``startup.gate2_err_mv``, the buffer gate 2 ns
+       after trise ends, at every corner (-6.6 mV at ss_cold).
    * - R6
      - A 0.2 mA bias branch needs 10 to 18 ns for the 2 to 3 pC of gate charge, and a replica
        on the same vb1 follows the sag.

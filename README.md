@@ -92,4 +92,4 @@ CI runs `bash .ci/run`, which installs what it uses and then runs `make test`.
 | `char/` | the gm/ID characterisation deck (`make gmid`) |
 | `tests/` | unit tests, `cases/` (inputs written here), `fixtures/`, `faults/` |
 | `signoff/` | configuration, the copy of the locked limits, `pending` |
-| `doc/` | design review table, failure notes, plots |
+| `doc/` | design review table, failure notes, and `gmid.png` (gm/ID curves of nfet_01v8, written by `make gmid`) |
