@@ -1,4 +1,4 @@
-"""Tables that ngspice's wrdata writes (wr_singlescale, wr_vecnames), and the frame of a post script."""
+"""Tables that ngspice's wrdata writes (wr_singlescale, wr_vecnames), edge times, and the frame of a post script."""
 
 import os
 import pathlib
@@ -34,6 +34,18 @@ def merge_time_stamps(data, path, error):
     if np.any(step < 0):
         raise error(f"{path}: time runs backwards")
     return data[np.append(step > 0, True)]
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level in one direction, linearly interpolated."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
 
 
 def run_post(tool, compute, errors, argv):

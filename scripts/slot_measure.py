@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench_io  # noqa: E402
+from bench_io import crossings  # noqa: E402
 
 F_TONE = 2.44e9
 MEAN_TOL_V = 0.015
@@ -27,18 +28,6 @@ def read_table(path):
         raise MeasureError(f"{path}: no header line starting with 'time'")
     data = bench_io.merge_time_stamps(data, path, MeasureError)
     return {name: data[:, index] for index, name in enumerate(header)}
-
-
-def crossings(time, signal, level, rising=True):
-    """Times at which signal crosses level in one direction, linearly interpolated."""
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    s0, s1 = signal[index], signal[index + 1]
-    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
 
 
 def slots(time, switch, level):

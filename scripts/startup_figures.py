@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench_io  # noqa: E402
+from bench_io import crossings  # noqa: E402
 
 COLUMNS = ("time", "v(vdd)", "v(en)", "v(trise)", "v(xbias.vrs)", "v(vb1)", "v(vb2)",
            "v(xcore.gate1)", "v(xcore.gate2)")
@@ -25,16 +26,6 @@ def read_waves(path):
     _, data = bench_io.read_table(path, FigureError, COLUMNS)
     data = bench_io.merge_time_stamps(data, path, FigureError)
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
-
-
-def crossings(time, wave, level, rising):
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def settle_time(time, wave, start, stop):
