@@ -43,21 +43,20 @@ renb enb_src en_b 50
 rtr tr_src trise 100
 rtrb trb_src trise_b 100
 * replica off; rep_en_b follows the supply
-vrep rep_en 0 0
 vrepb rep_en_b 0 pwl(0 0 1u {vdd})
 
 * BIAS UNDER TEST
-xbias en en_b trise trise_b rep_en rep_en_b vb1 vb2 vbsink vbrep vdd 0 bias
+xbias en en_b trise trise_b vb1 vb2 vbsink vdd 0 bias
 
 * LOADS
-* The core and the replica are the real loads on vb1, vb2, vbsink and vbrep. The RF pad
+* The core and the replica are the real loads on vb1, vb2 and vbsink. The RF pad
 * sees the 50 ohm source through the Lg model, and the output the mixer-input model.
 xcore pad rf_out drain vb1 vb2 vbsink en_b trise trise_b vdd 0 core
 llg pad_src pad 9.5n
 rlg pad_src 0 14.6
 cmix rf_out 0 200f
 rmix rf_out 0 5k
-xreplica vbrep rep_en_b rep_out vdd 0 replica
+xreplica vb1 rep_en_b rep_out vdd 0 replica
 
 .control
 set num_threads=1

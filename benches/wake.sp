@@ -4,7 +4,7 @@ komgatelna wake: whole circuit, calibration through d_cosim, four operating slot
 .option num_threads=1
 
 * a tone of -40 dBm available from 50 ohm
-.param emf=0.0632
+.param emf=6.32m
 .param tslot=500n ton=150n
 * the first trial starts on the clock edge after reset, and every later slot on its 500 ns grid
 .param tfirst=25n

@@ -10,13 +10,13 @@ xcore pad rf_out drain vb1 vb2 vbsink en_b trise trise_b vdd vss core
 
 * BIAS AND WAKE-UP PULSE
 xdrivers sw_en en en_b vdd vss drivers
-xbias en en_b trise trise_b rep_en rep_en_b vb1 vb2 vbsink vbrep vdd vss bias
+xbias en en_b trise trise_b vb1 vb2 vbsink vdd vss bias
 xdac en en_b code0 code1 code2 code3 guard starve vdd vss dac
 xpulse en starve trise trise_b vdd vss pulse
 
 * CALIBRATION
 xrepinv rep_en vss vss vdd vdd rep_en_b sky130_fd_sc_hd__inv_2
-xreplica vbrep rep_en_b rep_out vdd vss replica
+xreplica vb1 rep_en_b rep_out vdd vss replica
 xcomp rep_out drain strobe pass vdd vss comp
 
 * WIRE LOADS

@@ -1,4 +1,4 @@
-.subckt bias en en_b trise trise_b rep_en rep_en_b vb1 vb2 vbsink vbrep vdd vss
+.subckt bias en en_b trise trise_b vb1 vb2 vbsink vdd vss
 
 * HEADERS
 * The boost group has its own rail, so its 1 mA step does not move the reference rail.
@@ -55,8 +55,6 @@ xoff4 vq en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xoff5 vb1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff6 vb2 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff7 vbsink en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff8 vbrep en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff9 vbrep rep_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VB1, LNA GATE
 * 70 uA into a 5 um copy of one M1 finger (1:32, 14 uA/um at VDS 0.8 V for 19 uA/um in M1
@@ -72,13 +70,6 @@ xp1b p1b vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=144 l=0.25 nf=36 ad=20.88 as=22
 xs1pb vb1 trise_b p1b vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
 xs1nb vb1 trise d1b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 xd1b d1b vb1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-
-* VBREP, REPLICA GATE
-* the vb1 branch again, on only while rep_en is high
-xpr pr vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xsrp vbrep rep_en_b pr vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsrn vbrep rep_en dr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdr dr vbrep vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * VBSINK, BUFFER SINK GATE
 * 50 uA into a 2.5 um diode, 20 uA/um as in the sink
@@ -116,5 +107,4 @@ cwpb vpb vss 5f    $ vpb to the two boost sources
 cwb1 vb1 vss 5f    $ vb1 to bias_sw
 cwb2 vb2 vss 5f    $ vb2 to bias_sw
 cwbs vbsink vss 5f $ vbsink to the buffer sink
-cwbr vbrep vss 5f  $ vbrep to the replica
 .ends bias

@@ -1,4 +1,4 @@
-.subckt replica vbrep en_b out vdd vss
+.subckt replica vb1 en_b out vdd vss
 
 * HEADER
 * a quarter of the LNA header, 21 of its 84 fingers
@@ -14,7 +14,7 @@ xrl4 r3 rtop vss sky130_fd_pr__res_high_po w=5.73 l=1.44
 
 * GAIN DEVICE COPY
 * eight of M1's thirty-two 5 um fingers, at M1's current density
-xm1 out vbrep vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xm1 out vb1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * WIRE LOADS
 cwo out vss 4f    $ replica drain to the comparator filter
