@@ -6,7 +6,7 @@ STAT := $(BUILD)/rtl/cal_sar_stat.json
 TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gmid test unit signoff wake pending clean
+.PHONY: all rtl gmid test unit signoff wake wake-strong pending clean
 
 all: rtl
 
@@ -49,6 +49,15 @@ pending:
 # MAIN JOB: WHOLE CIRCUIT AT TT
 wake: rtl
 	signoff sim $(CONFIG) wake --corner tt --samples 0
+
+# STRONG SIGNAL, RECORDED IN THE README
+# -20 dBm (EMF amplitude 63.2 mV) through calibration and operation, then calibration at
+# -20 dBm and operation at -40 dBm
+wake-strong: rtl
+	signoff sim $(CONFIG) wake --corner tt,ss_cold --samples 0 --at emf=63.2m \
+	  --out $(BUILD)/wake-strong
+	signoff sim $(CONFIG) wake --corner tt,ss_cold --samples 0 --at emf_cal=63.2m \
+	  --out $(BUILD)/wake-strong-cal
 
 clean:
 	rm -rf $(BUILD)

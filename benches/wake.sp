@@ -3,16 +3,19 @@ komgatelna wake: whole circuit, calibration through d_cosim, four operating slot
 .include $ROOT/cells/afe.sp
 .option num_threads=1
 
-* a tone of -40 dBm available from 50 ohm
+* a tone of -40 dBm available from 50 ohm; emf_cal is the level while calibration runs
 .param emf=6.32m
+.param emf_cal={emf}
 .param tslot=500n ton=150n
 * the first trial starts on the clock edge after reset, and every later slot on its 500 ns grid
 .param tfirst=25n
-.param tend={tfirst + 9*tslot + 5n}
+.param slots=9
+.param tend={tfirst + slots*tslot + 5n}
 .csparam tend={tend}
 .csparam vdd_run={vdd}
 .csparam vdig_run={vdig}
 .csparam emf_run={emf}
+.csparam emf_cal_run={emf_cal}
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -29,7 +32,7 @@ rsw sw_src sw 50
 
 * RF SOURCE, TONE ONLY IN THE ON WINDOWS
 venv env 0 pulse(0 1 {tfirst} 0.5n 0.5n {ton + 1n} {tslot})
-btone tone 0 v = {emf} * sin(2*pi*2.44e9*time) * v(env)
+btone tone 0 v = (v(cal_done) > {vdig/2} ? {emf} : {emf_cal}) * sin(2*pi*2.44e9*time) * v(env)
 rsrc tone rf_in 50
 
 * ANALOG TOP AND MIXER-INPUT MODEL
@@ -93,5 +96,6 @@ wrdata wake.txt rf_out sw sw_en cal_done cal_fail code0 code1 code2 code3 trise 
 echo "vdd = $&vdd_run" > params.txt
 echo "vdig = $&vdig_run" >> params.txt
 echo "emf = $&emf_run" >> params.txt
+echo "emf_cal = $&emf_cal_run" >> params.txt
 .endc
 .end
