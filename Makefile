@@ -6,7 +6,7 @@ STAT := $(BUILD)/rtl/cal_sar_stat.json
 TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gmid test unit signoff wake wake-strong pending clean
+.PHONY: all rtl gmid test unit signoff wake wake-strong crossings pending clean
 
 all: rtl
 
@@ -58,6 +58,13 @@ wake-strong: rtl
 	  --out $(BUILD)/wake-strong
 	signoff sim $(CONFIG) wake --corner tt,ss_cold --samples 0 --at emf_cal=63.2m \
 	  --out $(BUILD)/wake-strong-cal
+
+# CROSSINGS, RECORDED IN DOC/CROSSINGS.MD
+# each block's shortest bench at the corners of char/crossings.toml, outside CI
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
+crossings: rtl
+	signoff sim char/crossings.toml ac noise stab startup pulse comp replica \
+	  --corner $(CROSSING_CORNERS) --samples 0 --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)
