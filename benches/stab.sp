@@ -27,7 +27,9 @@ vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 set num_threads=1
-sp dec 40 50e6 20e9
+* The start is 20 GHz over 10^(105/40), so the 40-a-decade grid lands on 20 GHz. From 50 MHz it
+* stops at 19.905 GHz, and the least mu sits at the top of the band.
+sp dec 40 47.4275e6 20e9
 set wr_singlescale
 set wr_vecnames
 wrdata sparams.dat s_1_1 s_1_2 s_2_1 s_2_2

@@ -88,7 +88,10 @@ module cal_sar (
           end
         end
         ZERO: begin
-          if (!pass)
+          // written as in SEARCH, so that an unknown pass applies code 1
+          if (pass)
+            found <= 4'd0;
+          else
             found <= 4'd1;
           state <= FINISH;
         end

@@ -9,6 +9,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench_io  # noqa: E402
 
 NAMES = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
+BAND_HZ = (50e6, 20e9)
+EDGE_TOL = 1e-6         # relative, for a grid point printed at the band edge
 
 
 class FigureError(Exception):
@@ -33,9 +35,14 @@ def edwards_sinsky_mu(s11, s12, s21, s22):
 
 
 def figures(frequency, sparams):
-    mu = edwards_sinsky_mu(*sparams)
+    low, high = BAND_HZ
+    if frequency[0] > low * (1 + EDGE_TOL) or frequency[-1] < high * (1 - EDGE_TOL):
+        raise FigureError(f"sweep {frequency[0] / 1e9:.4g} to {frequency[-1] / 1e9:.4g} GHz "
+                          f"does not span {low / 1e9:g} to {high / 1e9:g} GHz")
+    band = (frequency >= low * (1 - EDGE_TOL)) & (frequency <= high * (1 + EDGE_TOL))
+    mu = edwards_sinsky_mu(*(values[band] for values in sparams))
     worst = int(np.argmin(mu))
-    return {"mu_min": mu[worst], "mu_min_ghz": frequency[worst] / 1e9}
+    return {"mu_min": mu[worst], "mu_min_ghz": frequency[band][worst] / 1e9}
 
 
 def main(argv):

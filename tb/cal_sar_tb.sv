@@ -11,6 +11,7 @@ module cal_sar_tb;
   logic       sw = 1'b0;
   logic       pass = 1'b0;
   int         level = 16;                    // least passing code, 16 for none
+  int         unresolved = -1;               // code whose trial never resolves, -1 for none
 
   logic       sw_en, rep_en, strobe, guard, cal_done, cal_fail, clk_en;
   logic [3:0] code;
@@ -27,7 +28,15 @@ module cal_sar_tb;
   );
 
   // COMPARATOR MODEL
-  always @(posedge strobe) pass <= (code >= level);
+  // pass is unknown from the strobe and answers 8 ns later, beyond the 3.3 to 4.3 ns that the
+  // StrongARM and its latch take, so reading it before the answer is caught.
+  logic answer;
+
+  always @(posedge strobe) begin
+    answer = (code == unresolved) ? 1'bx : (code >= level);
+    pass <= 1'bx;
+    pass <= #8 answer;
+  end
 
   // CHECK BOOKKEEPING
   int passed = 0;
@@ -96,15 +105,17 @@ module cal_sar_tb;
 
   // ONE CALIBRATION
   // expect_trials holds the trial codes as nibbles, first trial in the top nibble.
-  task automatic calibrate(input int least, input int expect_code, input bit expect_fail,
-                           input int expect_count, input logic [19:0] expect_trials,
-                           input bit hold_sw);
+  task automatic calibrate(input int least, input int unknown, input int expect_code,
+                           input bit expect_fail, input int expect_count,
+                           input logic [19:0] expect_trials, input bit hold_sw);
     string      tag;
     int         clocks;
     logic [3:0] held;
 
     tag = $sformatf("L=%0d", least);
+    if (unknown >= 0) tag = $sformatf("%s, X at %0d", tag, unknown);
     level = least;
+    unresolved = unknown;
     sw = hold_sw;
     rst_n = 1'b0;
     #23;
@@ -150,14 +161,20 @@ module cal_sar_tb;
   initial begin
     rst_n = 1'b0;
     watch_x = 1'b1;
-    calibrate(9,  9,  1'b0, 4, 20'h8CA90, 1'b0);
-    calibrate(0,  0,  1'b0, 5, 20'h84210, 1'b0);
-    calibrate(1,  1,  1'b0, 5, 20'h84210, 1'b0);
-    calibrate(8,  8,  1'b0, 4, 20'h84670, 1'b1);
-    calibrate(15, 15, 1'b0, 4, 20'h8CEF0, 1'b0);
-    calibrate(16, 15, 1'b1, 4, 20'h8CEF0, 1'b0);
-    calibrate(5,  5,  1'b0, 4, 20'h84650, 1'b1);
-    calibrate(2,  2,  1'b0, 4, 20'h84210, 1'b0);
+    calibrate(9,  -1, 9,  1'b0, 4, 20'h8CA90, 1'b0);
+    calibrate(0,  -1, 0,  1'b0, 5, 20'h84210, 1'b0);
+    calibrate(1,  -1, 1,  1'b0, 5, 20'h84210, 1'b0);
+    calibrate(8,  -1, 8,  1'b0, 4, 20'h84670, 1'b1);
+    calibrate(15, -1, 15, 1'b0, 4, 20'h8CEF0, 1'b0);
+    calibrate(16, -1, 15, 1'b1, 4, 20'h8CEF0, 1'b0);
+    calibrate(5,  -1, 5,  1'b0, 4, 20'h84650, 1'b1);
+    calibrate(2,  -1, 2,  1'b0, 4, 20'h84210, 1'b0);
+
+    // an unknown pass reads as a fail, in the search and in the code-0 trial
+    calibrate(0,  0,  1,  1'b0, 5, 20'h84210, 1'b0);
+    calibrate(0,  1,  2,  1'b0, 4, 20'h84210, 1'b0);
+    calibrate(0,  4,  5,  1'b0, 4, 20'h84650, 1'b0);
+    calibrate(9,  12, 13, 1'b0, 4, 20'h8CED0, 1'b0);
     watch_x = 1'b0;
 
     check(unknown_seen == '0, $sformatf("outputs X or Z after reset: %b", unknown_seen));

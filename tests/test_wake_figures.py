@@ -80,8 +80,12 @@ def test_average_power_window():
         sm.average(t, p, 0.5e-6, 2e-6)
 
 
-def wake_table(settles, gains):
-    """A whole wake record: one trial, cal_done, then operating slots with given settle and gain."""
+def wake_table(settles, gains, standby_ua=(2.0,) * 4, tail_ma=0.0, tail_ns=20.0):
+    """A whole wake record: one trial, cal_done, then operating slots with given settle and gain.
+
+    After each operating slot the supply current falls to that slot's standby level plus a tail
+    that decays from tail_ma.
+    """
     t = np.arange(0, 2.65e-6, STEP)
     vdig = 1.8
     rises = [0.5e-6 + k * 0.5e-6 for k in range(4)]
@@ -98,10 +102,15 @@ def wake_table(settles, gains):
     out += slot_output(t, 0.1e-6, 0.25e-6, offset0=0.1, tau_mean=8e-9, amp=EMF)
     trise[(t >= 0.1e-6) & (t < 0.104e-6)] = vdig
     done = np.where(t > 0.4e-6, vdig, 0.0)
+    i_vdd = np.where(sw > 0, -5e-3, -2e-6)
+    for rise, level in zip(rises, standby_ua):
+        fall = rise + 150e-9
+        off = (t >= fall) & (t < fall + 350e-9)
+        i_vdd[off] = -(level * 1e-6 + tail_ma * 1e-3 * np.exp(-(t[off] - fall) / (tail_ns * 1e-9)))
     table = {"time": t, "rf_out": out, "sw": sw, "sw_en": sw_en, "cal_done": done,
              "cal_fail": np.zeros_like(t), "code0": done, "code1": np.zeros_like(t),
              "code2": done, "code3": np.zeros_like(t), "trise": trise, "vb1": 0.6 + 0 * t,
-             "i_vdd": np.where(sw > 0, -5e-3, -2e-6), "i_vdig": -1e-6 + 0 * t}
+             "i_vdd": i_vdd, "i_vdig": -1e-6 + 0 * t}
     return table, {"vdd": 1.8, "vdig": vdig, "emf": EMF}
 
 
@@ -122,6 +131,15 @@ def test_worst_slot_in_both_orders(order):
     power = 1.8 * (5e-3 * on_share + 2e-6 * (1 - on_share)) + 1.8 * 1e-6
     assert figures["p_avg_mw"] == pytest.approx(power * 1e3, rel=0.02)
     assert figures["i_off_circuit_ua"] == pytest.approx(3.0, rel=0.02)
+
+
+@pytest.mark.parametrize("levels", [(2.0, 5.0, 3.0, 4.0), (4.0, 3.0, 5.0, 2.0)])
+def test_standby_is_the_last_100ns_of_the_worst_slot(levels):
+    # A 0.5 mA tail with 20 ns decay adds about 99 uA over the first 100 ns after Switch falls,
+    # 0.7 uA over 249 to 349 ns after Switch rises, and under 1 nA over the last 100 ns.
+    table, params = wake_table([3e-9] * 4, [12.0] * 4, standby_ua=levels, tail_ma=0.5)
+    figures = dict(wf.wake_figures(table, params))
+    assert figures["i_off_circuit_ua"] == pytest.approx(6.0, abs=0.05)
 
 
 def test_missing_column_fails():
