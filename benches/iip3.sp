@@ -35,9 +35,9 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-5 method=gear
 
-* two available powers a tone, 10 dB apart and low enough for the 3:1 region at ff, -40 C; the
-* last 50 ns of each run are kept
-foreach pin -40 -30
+* three available powers a tone in the small-signal region; the figure is the lowest intercept of
+* the three and of both sidebands, and the last 50 ns of each run are kept
+foreach pin -40 -35 -30
   let amp_now = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
   alterparam amp = $&amp_now
   reset

@@ -9,7 +9,8 @@ STAT = os.path.join(ROOT, "build", "rtl", "cal_sar_stat.json")
 LIBERTY_DIR = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
                            "sky130_fd_sc_hd", "lib")
 
-# The kit has no 105 C or 1.71 V views: the hot views are at 100 C and the slow ones at 1.76 V.
+# The kit has no 105 C or 1.71 V views. The hot views are at 100 C, the slow cold view is at
+# 1.76 V, and the slow hot view is at 1.60 V, the nearest to 1.71 V that the kit has at 100 C.
 LIBERTY = {
     ("tt", "typ"): "sky130_fd_sc_hd__tt_025C_1v80.lib",
     ("ss", "cold"): "sky130_fd_sc_hd__ss_n40C_1v76.lib",
