@@ -6,13 +6,13 @@ llg rf_in lg_mid {lg}
 rlg lg_mid pad {2*3.14159265*2.44e9*lg/10}
 
 * RF CORE
-xcore pad rf_out drain vb1 vb2 vbsink en_b trise trise_b vdd vss core
+xcore pad rf_out drain vb1 vb2 vbsink en_b bypass bypass_b vdd vss core
 
 * BIAS AND WAKE-UP PULSE
 xdrivers sw_en en en_b vdd vss drivers
 xbias en en_b trise trise_b vb1 vb2 vbsink vdd vss bias
 xdac en en_b code0 code1 code2 code3 guard starve vdd vss dac
-xpulse en starve trise trise_b vdd vss pulse
+xpulse en starve trise trise_b bypass bypass_b vdd vss pulse
 
 * CALIBRATION
 xrepinv rep_en vss vss vdd vdd rep_en_b sky130_fd_sc_hd__inv_2
@@ -23,6 +23,9 @@ xcomp rep_out drain strobe pass vdd vss comp
 * drain to the comparator and replica runs about 60 um beside the core
 cw_drain drain vss 8f
 cw_rep rep_out vss 4f
+* trise runs to the boost switches in the bias block, bypass along the core
 cw_trise trise vss 6f
 cw_triseb trise_b vss 6f
+cw_bypass bypass vss 8f
+cw_bypassb bypass_b vss 8f
 .ends afe

@@ -15,13 +15,17 @@ xmn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.
 xmn2 vp vn vrs vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xrs vrs vss vss sky130_fd_pr__res_high_po w=1.41 l=5
 
-* BOOST MIRROR GATE
-* vpb serves the boost sources alone, so their switching never reaches vp or vn. Its diode
-* current comes from vp through its own NMOS mirror (vq), which keeps vn clear of the vpb steps.
-xmpb vpb vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* MIRROR GATES
+* vpm serves the main sources and vpb the boost sources, each from its own diode on the boost
+* rail. The boost sources kick vpb when they turn off, and vpm stays clear of it, so the main
+* branches hold the lines while the gates settle. Both diode currents come from vp through an
+* NMOS mirror (vq), which keeps vn clear of the steps.
 xpq vq vp vddb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xnq vq vq vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnqm vpm vq vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmpm vpm vpm vddbb vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xnqb vpb vq vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmpb vpb vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * START-UP KICK
 * kshot is high for about 0.7 ns after en rises, until the delayed copy (end) catches up.
@@ -38,6 +42,7 @@ xnr3 kshot en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 xnr4 kshot end vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xk1 vp kshot vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xk2 vpb kshot vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk4 vpm kshot vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk3 vddb kshot vn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STATIC START-UP
@@ -50,6 +55,7 @@ xsu4 ksrc en vn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8
 * OFF STATE
 xoff1 vp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff2 vpb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff8 vpm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff3 vn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff4 vq en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff5 vb1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,53 +63,65 @@ xoff6 vb2 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xoff7 vbsink en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VB1, LNA GATE
-* 70 uA into a 5 um copy of one M1 finger (1:32, 14 uA/um at VDS 0.8 V for 19 uA/um in M1
-* at 1.2 V); the switches match those of the boost copy
-xp1 p1 vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xs1p vb1 en_b p1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xs1n vb1 en d1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1 d1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 280 uA into a 20 um diode, 4 of M1's 5 um fingers at 14 uA/um; the switches
+* match those of the boost copies
+xp1 p1 vpm vddbb vdd sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
+xs1p vb1 en_b p1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xs1n vb1 en d1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xd1 d1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * VB1 BOOST
-* six copies of the vb1 branch, 420 uA while trise is high, so vb1 keeps its final value
-xp1b p1b vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=144 l=0.25 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
-xs1pb vb1 trise_b p1b vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
-xs1nb vb1 trise d1b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-xd1b d1b vb1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* two copies of the vb1 branch, 560 uA while trise is high
+xp1b p1b vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=192 l=0.25 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
+xs1pb vb1 trise_b p1b vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xs1nb vb1 trise d1b vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xd1b d1b vb1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * VBSINK, BUFFER SINK GATE
-* 50 uA into a 2.5 um diode, 20 uA/um as in the sink
-xps vbsink vp vddb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xds vbsink vbsink vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 100 uA into a 5 um diode, 20 uA/um as in the sink
+xps ps vpm vddbb vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xssp vbsink en_b ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xssn ds en vbsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xds ds vbsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+
+* VBSINK BOOST
+* four copies of the vbsink branch, 400 uA while trise is high
+xpsb psb vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=128 l=0.25 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+xsspb vbsink trise_b psb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xssnb dsb trise vbsink vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xdsb dsb vbsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
 
 * VB2, BUFFER GATE
-* 50 uA into a 2.5 um copy of the follower (1:40) standing on Rx (7.5 kohm), so vb2 is
-* VGS above 0.37 V, where the buffer output sits
-xp2 p2 vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xs2p vb2 en_b p2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2d d2 en_b vb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2 d2 vb2 x2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrx1 x2 xm vss sky130_fd_pr__res_high_po w=1.41 l=15
-xrx2 xm vss vss sky130_fd_pr__res_high_po w=1.41 l=15
+* 400 uA into a 20 um copy of the follower standing on Rx, so vb2 is VGS above 0.37 V,
+* where the buffer output sits. The branch is eight times the first cut's, so the line
+* settles on it within the bypass hold once the boost has ended.
+xp2 p2 vpm vddbb vdd sky130_fd_pr__pfet_01v8 w=128 l=0.25 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+xs2p vb2 en_b p2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xs2d d2 en_b vb2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xd2 d2 vb2 x2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+xrx1 x2 vss vss sky130_fd_pr__res_high_po w=1.41 l=15
+xrx2 x2 vss vss sky130_fd_pr__res_high_po w=1.41 l=15
+xrx3 x2 vss vss sky130_fd_pr__res_high_po w=1.41 l=15
+xrx4 x2 vss vss sky130_fd_pr__res_high_po w=1.41 l=15
 
 * VB2 BOOST
-* ten copies of the vb2 branch, 450 uA while trise is high; Rx/10 is five segments in parallel
-* against two in series
-xp2b p2b vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2
-xs2pb vb2 trise_b p2b vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xs2db d2b trise_b vb2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xd2b d2b vb2 x2b vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=10 ad=3.625 as=4.35 pd=27.9 ps=33.48
-* a quarter-size dummy takes back part of the switches' channel charge, which kicks vb2 when trise falls
-xs2dum vb2 trise vb2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=2.32 pd=13.74 ps=18.32
+* one copy of the vb2 branch, 400 uA while trise is high
+xp2b p2b vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=128 l=0.25 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+xs2pb vb2 trise_b p2b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xs2db d2b trise_b vb2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xd2b d2b vb2 x2b vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+* a dummy half the switches' width takes back their channel charge, which kicks vb2 when
+* trise falls
+xs2dum vb2 trise vb2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xrxb1 x2b vss vss sky130_fd_pr__res_high_po w=1.41 l=15
 xrxb2 x2b vss vss sky130_fd_pr__res_high_po w=1.41 l=15
 xrxb3 x2b vss vss sky130_fd_pr__res_high_po w=1.41 l=15
 xrxb4 x2b vss vss sky130_fd_pr__res_high_po w=1.41 l=15
-xrxb5 x2b vss vss sky130_fd_pr__res_high_po w=1.41 l=15
 
 * WIRE LOADS
 cwp vp vss 10f     $ vp runs to every mirror
-cwpb vpb vss 5f    $ vpb to the two boost sources
+cwpm vpm vss 8f    $ vpm to the three main sources
+cwpb vpb vss 8f    $ vpb to the three boost sources
 cwb1 vb1 vss 5f    $ vb1 to bias_sw
 cwb2 vb2 vss 5f    $ vb2 to bias_sw
 cwbs vbsink vss 5f $ vbsink to the buffer sink
