@@ -29,7 +29,7 @@ cwsw sw_en 0 10f
 * DEVICES UNDER TEST
 xdrivers sw_en en en_b vdd 0 drivers
 xdac en en_b code0 code1 code2 code3 guard starve vdd 0 dac
-xpulse en starve trise trise_b vdd 0 pulse
+xpulse en starve trise trise_b bypass bypass_b vdd 0 pulse
 
 * A SECOND DAC SINKING FROM A FIXED 1 V, FOR ITS START-UP
 xdac2 en en_b code0 code1 code2 code3 guard starve2 vdd 0 dac
@@ -41,23 +41,32 @@ xlhdr en_b 0 sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 xlben en_b 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xlbe en 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* TRANSMISSION-GATE LOAD ON TRISE AND TRISE_B
-* about 30 fF of switch gate on each line, as the two bypass switches present it, plus wire
-xltn1 vbt trise vbt 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xltn2 vbt trise vbt 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xltp1 vbt trise_b vbt vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xltp2 vbt trise_b vbt vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vbt vbt 0 dc 0.9
+* SWITCH GATES ON THE PULSE OUTPUTS
+* The gate widths of the real loads, with their channels held at mid supply: trise takes the
+* NMOS boost switches and the vb2 dummy, trise_b the PMOS boost switches, bypass and bypass_b
+* the transmission gates, their dummies and the sink-filter bypass.
+vsd sd 0 dc 0.9
+xltn sd trise sd 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=3.48 pd=27 ps=27
+xltp sd trise sd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=18 ps=18
+xltbp sd trise_b sd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=24 ad=10.4 as=10.4 pd=80 ps=80
+xlbn sd bypass sd 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6 ad=3.48 as=3.48 pd=26 ps=26
+xlbn2 sd bypass sd 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9 ps=9
+xlbp sd bypass sd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=18 ps=18
+xlbbp sd bypass_b sd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=35 ps=35
+xlbbn sd bypass_b sd 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=1.74 as=1.74 pd=14 ps=14
+xlbbn2 sd bypass_b sd 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9 ps=9
 cwtrise trise 0 6f
 cwtriseb trise_b 0 6f
+cwbypass bypass 0 8f
+cwbypassb bypass_b 0 8f
 
 .control
 set num_threads=1
 let vhalf = 0.5 * vdd_run
-let vlow = 0.1 * vdd_run
 let widths = vector(16)
 let widths_guard = vector(16)
-save v(trise) v(trise_b) v(sw_en) v(en) v(en_b) i(vstarve2)
+let holds = vector(16)
+save v(trise) v(trise_b) v(bypass) v(bypass_b) v(sw_en) v(en) v(en_b) i(vstarve2)
 
 * FOUR SLOTS AT CODE 8
 tran 20p 2010n 0 1n
@@ -78,16 +87,6 @@ let width_c8_slot1_ns = wslot[0] * 1e9
 let width_c8_slot4_ns = wslot[3] * 1e9
 let slot_drift_pct = 100 * (wslot[3] - wslot[0]) / wslot[0]
 print width_c8_slot1_ns width_c8_slot4_ns slot_drift_pct
-
-* header on: sw_en crossing half supply to en_b below 10% of supply
-let ton = -1
-meas tran ton trig v(sw_en) val=$&vhalf rise=1 targ v(en_b) val=$&vlow fall=1
-if ton lt 0
-  echo "error: en_b did not fall"
-  quit 1
-end
-let header_on_ns = ton * 1e9
-print header_on_ns
 
 * DAC current within 2% of its value 100 ns after en
 let ifinal = -1
@@ -131,8 +130,15 @@ repeat 2
       echo "error: no trise pulse at code $&code guard $&gd"
       quit 1
     end
+    let wb = -1
+    meas tran wb trig v(trise) val=$&vhalf rise=1 targ v(bypass) val=$&vhalf fall=1
+    if wb lt 0
+      echo "error: no bypass pulse at code $&code guard $&gd"
+      quit 1
+    end
     if gd = 0
       let widths[code] = w
+      let holds[code] = wb - w
     else
       let widths_guard[code] = w
     end
@@ -157,6 +163,11 @@ let guard_ratio_max = vecmax(ratios)
 let steps = widths[1,15] - widths[0,14]
 let min_step_ns = vecmin(steps) * 1e9
 let monotonic = min_step_ns gt 0
+let hold_ns = holds * 1e9
+print hold_ns
+let bypass_hold_min_ns = vecmin(hold_ns)
+let bypass_hold_max_ns = vecmax(hold_ns)
+print bypass_hold_min_ns bypass_hold_max_ns
 print width_c0_ns width_c8_ns width_c15_ns width_c8_guard_ns guard_ratio
 print guard_ratio_min guard_ratio_max min_step_ns monotonic
 .endc

@@ -1,57 +1,63 @@
-komgatelna startup: bias reference at power-up and in gated slots
+komgatelna startup: bias reference, switch edges and gate errors at power-up and in gated slots
 
 .include $ROOT/cells/core.sp
+.option num_threads=1
 
 * TIMING
-* Power-up: the supply ramps over 1 us with en high, and en stays high 150 ns after the ramp.
-* Slots 1 to 4 start every 500 ns from 1.5 us; slot 5 follows 10 us off. trise is held
-* for 15 ns in every slot, longer than any coded width, to show the boost leaves vb1 and vb2 in place.
-.param tr=150p
+* Power-up: the supply ramps over 1 us with sw_en high, and sw_en stays high 150 ns after the
+* ramp. Slots 1 to 4 start every 500 ns from 1.5 us; slot 5 follows 10 us off. The pulse
+* generator runs with the guard off at a long code (code), so the gates have settled on the
+* boost before it ends at every corner. Slot 6 runs at a code near the one calibration finds
+* at tt (code_strobe), so the switches open before the comparator's strobe 15 ns into the slot.
+.param tr=100p
 .param ton=150n
-.param tpulse=15n
+.param code=14
+.param code_strobe=11
+.param tswap=13.5u
+.param b0={vdd * (code - 2*floor(code/2))}
+.param b1={vdd * (floor(code/2) - 2*floor(code/4))}
+.param b2={vdd * (floor(code/4) - 2*floor(code/8))}
+.param b3={vdd * floor(code/8)}
+.param s0={vdd * (code_strobe - 2*floor(code_strobe/2))}
+.param s1={vdd * (floor(code_strobe/2) - 2*floor(code_strobe/4))}
+.param s2={vdd * (floor(code_strobe/4) - 2*floor(code_strobe/8))}
+.param s3={vdd * floor(code_strobe/8)}
+.csparam vdd_run={vdd}
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 pwl(0 0 1u {vdd})
-ven en_src 0 pwl(0 0 1u {vdd} 1.15u {vdd} {1.15u+tr} 0
+vsw sw_src 0 pwl(0 0 1u {vdd} 1.15u {vdd} {1.15u+tr} 0
 + 1.5u 0 {1.5u+tr} {vdd} {1.5u+ton} {vdd} {1.5u+ton+tr} 0
 + 2.0u 0 {2.0u+tr} {vdd} {2.0u+ton} {vdd} {2.0u+ton+tr} 0
 + 2.5u 0 {2.5u+tr} {vdd} {2.5u+ton} {vdd} {2.5u+ton+tr} 0
 + 3.0u 0 {3.0u+tr} {vdd} {3.0u+ton} {vdd} {3.0u+ton+tr} 0
-+ 13.15u 0 {13.15u+tr} {vdd} {13.15u+ton} {vdd} {13.15u+ton+tr} 0)
-venb enb_src 0 pwl(0 0 1.15u 0 {1.15u+tr} {vdd}
-+ 1.5u {vdd} {1.5u+tr} 0 {1.5u+ton} 0 {1.5u+ton+tr} {vdd}
-+ 2.0u {vdd} {2.0u+tr} 0 {2.0u+ton} 0 {2.0u+ton+tr} {vdd}
-+ 2.5u {vdd} {2.5u+tr} 0 {2.5u+ton} 0 {2.5u+ton+tr} {vdd}
-+ 3.0u {vdd} {3.0u+tr} 0 {3.0u+ton} 0 {3.0u+ton+tr} {vdd}
-+ 13.15u {vdd} {13.15u+tr} 0 {13.15u+ton} 0 {13.15u+ton+tr} {vdd})
-* trise rises 0.3 ns after en, as the pulse generator's NOR does
-vtr tr_src 0 pwl(0 0
-+ 1.5003u 0 {1.5003u+tr} {vdd} {1.5003u+tpulse} {vdd} {1.5003u+tpulse+tr} 0
-+ 2.0003u 0 {2.0003u+tr} {vdd} {2.0003u+tpulse} {vdd} {2.0003u+tpulse+tr} 0
-+ 2.5003u 0 {2.5003u+tr} {vdd} {2.5003u+tpulse} {vdd} {2.5003u+tpulse+tr} 0
-+ 3.0003u 0 {3.0003u+tr} {vdd} {3.0003u+tpulse} {vdd} {3.0003u+tpulse+tr} 0
-+ 13.1503u 0 {13.1503u+tr} {vdd} {13.1503u+tpulse} {vdd} {13.1503u+tpulse+tr} 0)
-vtrb trb_src 0 pwl(0 0 1u {vdd}
-+ 1.5003u {vdd} {1.5003u+tr} 0 {1.5003u+tpulse} 0 {1.5003u+tpulse+tr} {vdd}
-+ 2.0003u {vdd} {2.0003u+tr} 0 {2.0003u+tpulse} 0 {2.0003u+tpulse+tr} {vdd}
-+ 2.5003u {vdd} {2.5003u+tr} 0 {2.5003u+tpulse} 0 {2.5003u+tpulse+tr} {vdd}
-+ 3.0003u {vdd} {3.0003u+tr} 0 {3.0003u+tpulse} 0 {3.0003u+tpulse+tr} {vdd}
-+ 13.1503u {vdd} {13.1503u+tr} 0 {13.1503u+tpulse} 0 {13.1503u+tpulse+tr} {vdd})
-* driver output resistance
-ren en_src en 50
-renb enb_src en_b 50
-rtr tr_src trise 100
-rtrb trb_src trise_b 100
++ 13.15u 0 {13.15u+tr} {vdd} {13.15u+ton} {vdd} {13.15u+ton+tr} 0
++ 13.65u 0 {13.65u+tr} {vdd} {13.65u+ton} {vdd} {13.65u+ton+tr} 0)
+rsw sw_src sw_en 100
+cwsw sw_en 0 10f
+* the code changes in the off time before slot 6, while the DAC is off
+vc0 code0 0 pwl(0 0 1u {b0} {tswap} {b0} {tswap+tr} {s0})
+vc1 code1 0 pwl(0 0 1u {b1} {tswap} {b1} {tswap+tr} {s1})
+vc2 code2 0 pwl(0 0 1u {b2} {tswap} {b2} {tswap+tr} {s2})
+vc3 code3 0 pwl(0 0 1u {b3} {tswap} {b3} {tswap+tr} {s3})
+vgd guard 0 dc 0
 * replica off; rep_en_b follows the supply
 vrepb rep_en_b 0 pwl(0 0 1u {vdd})
 
-* BIAS UNDER TEST
+* DRIVERS, PULSE GENERATOR AND BIAS UNDER TEST
+xdrivers sw_en en en_b vdd 0 drivers
+xdac en en_b code0 code1 code2 code3 guard starve vdd 0 dac
+xpulse en starve trise trise_b bypass bypass_b vdd 0 pulse
 xbias en en_b trise trise_b vb1 vb2 vbsink vdd 0 bias
+cw_trise trise 0 6f
+cw_triseb trise_b 0 6f
+cw_bypass bypass 0 8f
+cw_bypassb bypass_b 0 8f
 
 * LOADS
-* The core and the replica are the real loads on vb1, vb2 and vbsink. The RF pad
-* sees the 50 ohm source through the Lg model, and the output the mixer-input model.
-xcore pad rf_out drain vb1 vb2 vbsink en_b trise trise_b vdd 0 core
+* The core and the replica are the real loads on vb1, vb2, vbsink, en_b and the switch lines.
+* The RF pad sees the 50 ohm source through the Lg model, and the output the mixer-input model.
+xcore pad rf_out drain vb1 vb2 vbsink en_b bypass bypass_b vdd 0 core
 llg pad_src pad 9.5n
 rlg pad_src 0 14.6
 cmix rf_out 0 200f
@@ -60,10 +66,13 @@ xreplica vb1 rep_en_b rep_out vdd 0 replica
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(trise) v(xbias.vrs) v(vb1) v(vb2) v(xcore.gate1) v(xcore.gate2)
-tran 20p 13.35u 0 100p
+save v(vdd) v(sw_en) v(en) v(en_b) v(trise) v(trise_b) v(bypass) v(bypass_b) v(xbias.vrs)
++ v(vb1) v(vb2) v(vbsink) v(xcore.gate1) v(xcore.gate2) v(xcore.xbuf.sgate)
+tran 20p 13.85u 0 100p
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vdd) v(en) v(trise) v(xbias.vrs) v(vb1) v(vb2) v(xcore.gate1) v(xcore.gate2)
+option numdgt=10
+wrdata startup.dat v(vdd) v(sw_en) v(en) v(en_b) v(trise) v(trise_b) v(bypass) v(bypass_b)
++ v(xbias.vrs) v(vb1) v(vb2) v(vbsink) v(xcore.gate1) v(xcore.gate2) v(xcore.xbuf.sgate)
 .endc
 .end

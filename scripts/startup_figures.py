@@ -9,13 +9,20 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench_io  # noqa: E402
 from bench_io import crossings  # noqa: E402
 
-COLUMNS = ("time", "v(vdd)", "v(en)", "v(trise)", "v(xbias.vrs)", "v(vb1)", "v(vb2)",
-           "v(xcore.gate1)", "v(xcore.gate2)")
-CASES = ("powerup", "slot1", "slot2", "slot3", "slot4", "slot5")
+COLUMNS = ("time", "v(vdd)", "v(sw_en)", "v(en)", "v(en_b)", "v(trise)", "v(trise_b)", "v(bypass)",
+           "v(bypass_b)", "v(xbias.vrs)", "v(vb1)", "v(vb2)", "v(vbsink)", "v(xcore.gate1)",
+           "v(xcore.gate2)", "v(xcore.xbuf.sgate)")
+CASES = ("powerup", "slot1", "slot2", "slot3", "slot4", "slot5", "slot6")
+LONG_SLOTS = 5        # slots 1 to 5 run the long code, slot 6 the code near calibration's
 TOLERANCE = 0.02      # reference current band, fraction of final
 FINAL_WINDOW = 20e-9  # final value is the mean over the last 20 ns before en falls
 GUARD = 1e-9          # the window ends this long before en falls, when the header starts to open
-HOLD = 2e-9           # gate error is read this long after trise falls, once the switches are open
+HOLD = 2e-9           # gate errors are read from this long after bypass falls, once the switches are open
+AVERAGE = 2e-9        # and averaged over this long, past the ringing of the input network
+STROBE = 15e-9        # comparator strobe after sw_en rises
+HEADER_ON = 0.1       # en_b below this fraction of the supply turns the headers on
+GATES = (("gate1", "v(xcore.gate1)", "v(vb1)"), ("gate2", "v(xcore.gate2)", "v(vb2)"),
+         ("sink", "v(xcore.xbuf.sgate)", "v(vbsink)"))
 
 
 class FigureError(Exception):
@@ -49,6 +56,29 @@ def settle_time(time, wave, start, stop):
     return crossing - start, final
 
 
+def one_edge(time, wave, level, rising, start, stop, what):
+    """The single crossing of level in [start, stop]."""
+    found = crossings(time, wave, level, rising)
+    found = found[(found > start) & (found < stop)]
+    if found.size != 1:
+        direction = "rise" if rising else "fall"
+        raise FigureError(f"expected one {what} {direction} in the slot at {start:.3g} s, found {found.size}")
+    return found[0]
+
+
+def mean_over(time, wave, start, length):
+    """Mean of wave over [start, start + length], by the trapezoid rule on the simulator's points."""
+    inside = (time > start) & (time < start + length)
+    points = np.concatenate(([start], time[inside], [start + length]))
+    values = np.interp(points, time, wave)
+    return np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / length
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    return max(values, key=abs)
+
+
 def figures(waves):
     time = waves["time"]
     supply = waves["v(vdd)"]
@@ -71,19 +101,48 @@ def figures(waves):
         result[f"settle_{name}_ns"] = settle * 1e9
     result["settle_ns"] = max(result[f"settle_{name}_ns"] for name in CASES)
 
-    # gate error left once trise has ended and the switches are open, worst slot
-    trise_fall = crossings(time, waves["v(trise)"], half, rising=False)
-    for gate, bias, label in (("v(xcore.gate1)", "v(vb1)", "gate1"), ("v(xcore.gate2)", "v(vb2)", "gate2")):
-        worst = 0.0
-        for start, stop in zip(starts[1:], stops[1:]):
-            ends = trise_fall[(trise_fall > start) & (trise_fall < stop)]
-            if ends.size != 1:
-                raise FigureError(f"expected one trise pulse in the slot at {start:.3g} s")
+    # each slot from sw_en rising to en falling
+    sw_rise = crossings(time, waves["v(sw_en)"], half, rising=True)
+    sw_rise = sw_rise[sw_rise > ramp_end]
+    if sw_rise.size != len(CASES) - 1:
+        raise FigureError(f"found {sw_rise.size} sw_en pulses after power-up, expected {len(CASES) - 1}")
+    slots = list(zip(sw_rise, starts[1:], stops[1:]))
+
+    header_on, trise_skew, bypass_skew, holds = [], [], [], []
+    edges = []
+    for switch, start, stop in slots:
+        header_on.append(one_edge(time, waves["v(en_b)"], HEADER_ON * full, False, switch, stop, "en_b") - switch)
+        edge = {}
+        for name in ("trise", "bypass"):
+            edge[name] = (one_edge(time, waves[f"v({name})"], half, True, start, stop, name),
+                          one_edge(time, waves[f"v({name})"], half, False, start, stop, name))
+            edge[name + "_b"] = (one_edge(time, waves[f"v({name}_b)"], half, False, start, stop, name + "_b"),
+                                 one_edge(time, waves[f"v({name}_b)"], half, True, start, stop, name + "_b"))
+        trise_skew += [edge["trise_b"][0] - edge["trise"][0], edge["trise_b"][1] - edge["trise"][1]]
+        bypass_skew += [edge["bypass_b"][0] - edge["bypass"][0], edge["bypass_b"][1] - edge["bypass"][1]]
+        holds.append(edge["bypass"][1] - edge["trise"][1])
+        edges.append(edge)
+    result["header_on_ns"] = max(header_on) * 1e9
+    result["trise_skew_ps"] = worst(trise_skew) * 1e12
+    result["bypass_skew_ps"] = worst(bypass_skew) * 1e12
+    result["edge_skew_ps"] = max(abs(result["trise_skew_ps"]), abs(result["bypass_skew_ps"]))
+    result["bypass_hold_ns"] = min(holds) * 1e9
+
+    # gate errors once the switches are open, worst of the long-code slots, and at the strobe of slot 6
+    for label, gate, bias in GATES:
+        errors = []
+        for (switch, start, stop), edge in list(zip(slots, edges))[:LONG_SLOTS]:
             final = waves[bias][(time >= stop - FINAL_WINDOW) & (time <= stop)].mean()
-            error = np.interp(ends[0] + HOLD, time, waves[gate]) - final
-            if abs(error) > abs(worst):
-                worst = error
-        result[f"{label}_err_mv"] = worst * 1e3
+            errors.append(mean_over(time, waves[gate], edge["bypass"][1] + HOLD, AVERAGE) - final)
+        result[f"{label}_err_mv"] = worst(errors) * 1e3
+    switch, start, stop = slots[-1]
+    if edges[-1]["bypass"][1] >= switch + STROBE:
+        raise FigureError(f"bypass is still high at the strobe of the slot at {start:.3g} s")
+    result["strobe_after_bypass_ns"] = (switch + STROBE - edges[-1]["bypass"][1]) * 1e9
+    for label, gate, bias in GATES[:2]:
+        final = waves[bias][(time >= stop - FINAL_WINDOW) & (time <= stop)].mean()
+        strobe = mean_over(time, waves[gate], switch + STROBE - AVERAGE / 2, AVERAGE)
+        result[f"{label}_strobe_mv"] = (strobe - final) * 1e3
     return result
 
 

@@ -15,51 +15,127 @@ VDD = 1.8
 FINAL = 0.075
 RAMP_END = 1e-6
 POWERED = 0.99e-6  # supply at 99%, where the power-up case starts
-SLOTS = (1.5e-6, 2.0e-6, 2.5e-6, 3.0e-6, 4.0e-6)
+SLOTS = (1.5e-6, 2.0e-6, 2.5e-6, 3.0e-6, 4.0e-6, 4.5e-6)
 ON = 150e-9
-PULSE = (0.3e-9, 15.3e-9)
+EDGE = 0.1e-9      # every logic edge is a 0.1 ns ramp, so its half-supply crossing is 0.05 ns in
+EN_DELAY = 0.2e-9  # en follows sw_en
+TRISE_RISE = 0.8e-9
+BYPASS_RISE = 0.9e-9
+LINES = {"gate1": ("v(xcore.gate1)", "v(vb1)", 0.79), "gate2": ("v(xcore.gate2)", "v(vb2)", 1.2),
+         "sink": ("v(xcore.xbuf.sgate)", "v(vbsink)", 0.82)}
+DECOY = 30e-3      # gate error until 1.5 ns after bypass falls
+TAIL = 0.3e-3      # gate error from 4.5 ns after bypass falls to the end of the slot
+RING = 2e-3        # 2.5 GHz ringing on the gates while the error is read
+EARLY = 10e-3      # bias lines sit this high until 21.5 ns before en falls,
+TILT = 1e-3        # then this high and as low again in two 10 ns halves,
+DROOP = -5e-3      # and this low in the last 1 ns, as the headers open
 
 
-def timeline():
-    pieces = [np.arange(0, RAMP_END + ON + 5e-9, 1e-9), np.arange(0.98e-6, 1.03e-6, 0.02e-9)]
-    for start in SLOTS:
-        pieces.append(np.arange(start - 10e-9, start + ON + 10e-9, 0.02e-9))
-    pieces.append(np.arange(0, 4.3e-6, 10e-9))
+def ringing(since):
+    """Whole periods over a 2 ns window average to nothing; a point or a 1 ns window does not."""
+    return RING * np.sin(2 * np.pi * 2.5e9 * since + np.pi / 4)
+
+
+def slot_plan(**changes):
+    """Per-slot timing and errors; every list has one entry a slot."""
+    plan = {
+        "taus": [0.5e-9, 1e-9, 2e-9, 1.5e-9, 1e-9, 0.8e-9, 1.2e-9],
+        "header": [0.30e-9, 0.25e-9, 0.41e-9, 0.30e-9, 0.35e-9, 0.28e-9],   # en_b ramp start after sw_en
+        "trise_fall": [12.0e-9, 12.1e-9, 12.0e-9, 11.9e-9, 12.2e-9, 5.0e-9],
+        "bypass_fall": [16.6e-9, 16.5e-9, 16.7e-9, 16.2e-9, 16.9e-9, 9.5e-9],
+        "trise_b_start": [5e-12, -8e-12, 3e-12, 12e-12, -4e-12, 6e-12],
+        "trise_b_end": [-2e-12, 9e-12, -31e-12, 4e-12, 20e-12, -7e-12],
+        "bypass_b_start": [14e-12, -3e-12, 7e-12, 1e-12, -9e-12, 2e-12],
+        "bypass_b_end": [-6e-12, 11e-12, 4e-12, -17e-12, 8e-12, 10e-12],
+        "gate1": [1e-3, -3e-3, 2e-3, 0.5e-3, -1e-3, 40e-3],
+        "gate2": [2e-3, 1e-3, -1e-3, 5e-3, 0.0, -40e-3],
+        "sink": [-0.5e-3, 0.8e-3, -2.5e-3, 0.1e-3, 3.0e-3, 40e-3],
+        "strobe": {"gate1": -1.7e-3, "gate2": 4.2e-3},
+    }
+    plan.update(changes)
+    return plan
+
+
+def step(points, at, low, high, rising=True):
+    """Breakpoints of one ramp from low to high (or back) starting at `at`."""
+    first, second = (low, high) if rising else (high, low)
+    points += [(at, first), (at + EDGE, second)]
+
+
+def wave(time, points, before=0.0):
+    points = sorted(points)
+    return np.interp(time, [p[0] for p in points], [p[1] for p in points], left=before)
+
+
+def startup_waves(plan=None, slots=SLOTS):
+    plan = plan or slot_plan()
+    starts = slots
+    pieces = [np.arange(0, 4.7e-6, 5e-9), np.arange(0.98e-6, 1.2e-6, 0.1e-9)]
+    for start in starts:
+        pieces.append(start + np.arange(-2e-9, 40e-9, 0.01e-9))
+        pieces.append(start + np.arange(40e-9, ON + 5e-9, 0.1e-9))
     time = np.unique(np.concatenate(pieces))
-    return time
 
-
-def startup_waves(taus, gate1_errors, gate2_errors, slots=SLOTS):
-    """Waves with the reference current rising as 1 - exp(-t/tau) in each case."""
-    time = timeline()
     vdd = np.clip(time / RAMP_END, 0, 1) * VDD
-    en = np.where(time < RAMP_END + ON, vdd, 0.0)
-    trise = np.zeros_like(time)
-    rise = FINAL * (1 - np.exp(-np.clip(time - POWERED, 0, None) / taus[0]))
-    vrs = np.where(time < RAMP_END + ON, rise, 0.0)
-    vb1 = np.zeros_like(time)
-    vb2 = np.zeros_like(time)
-    gate1 = np.zeros_like(time)
-    gate2 = np.zeros_like(time)
-    for start, tau, error1, error2 in zip(slots, taus[1:], gate1_errors, gate2_errors):
-        local = time - start
+    sw_points, en_points, enb_points = [(0, 0.0)], [(0, 0.0)], [(0, 0.0)]
+    sw_points += [(RAMP_END, VDD), (RAMP_END + ON, VDD), (RAMP_END + ON + EDGE, 0.0)]
+    en_points += [(RAMP_END, VDD), (RAMP_END + ON, VDD), (RAMP_END + ON + EDGE, 0.0)]
+    enb_points += [(RAMP_END + ON, 0.0), (RAMP_END + ON + EDGE, VDD)]
+    traces = {name: [(0, 0.0)] for name in ("trise", "bypass")}
+    traces.update({name: [(0, VDD)] for name in ("trise_b", "bypass_b")})
+    for index, start in enumerate(starts):
+        step(sw_points, start, 0, VDD)
+        step(sw_points, start + ON, 0, VDD, rising=False)
+        step(en_points, start + EN_DELAY, 0, VDD)
+        step(en_points, start + ON + EN_DELAY, 0, VDD, rising=False)
+        enb_points += [(start + plan["header"][index], VDD), (start + plan["header"][index] + 1e-9, 0.0)]
+        step(enb_points, start + ON + EN_DELAY, 0, VDD)
+        for name, rise, fall in (("trise", TRISE_RISE, plan["trise_fall"][index]),
+                                 ("bypass", BYPASS_RISE, plan["bypass_fall"][index])):
+            step(traces[name], start + rise, 0, VDD)
+            step(traces[name], start + fall, 0, VDD, rising=False)
+            step(traces[name + "_b"], start + rise + plan[name + "_b_start"][index], 0, VDD, rising=False)
+            step(traces[name + "_b"], start + fall + plan[name + "_b_end"][index], 0, VDD)
+    sw_en = wave(time, sw_points)
+    en = wave(time, en_points)
+    en_b = np.where(time < RAMP_END + ON, vdd * 0, wave(time, enb_points))
+    signals = {name: wave(time, points) for name, points in traces.items()}
+    signals["trise_b"] = np.where(time < 1.2e-6, vdd, signals["trise_b"])
+    signals["bypass_b"] = np.where(time < 1.2e-6, vdd, signals["bypass_b"])
+
+    vrs = np.where(time < RAMP_END + ON,
+                   FINAL * (1 - np.exp(-np.clip(time - POWERED, 0, None) / plan["taus"][0])), 0.0)
+    lines = {bias: np.zeros_like(time) for _, bias, _ in LINES.values()}
+    gates = {gate: np.zeros_like(time) for gate, _, _ in LINES.values()}
+    for index, start in enumerate(starts):
+        local = time - start - EN_DELAY - EDGE / 2
         on = (local >= 0) & (local < ON)
-        en[on] = VDD
-        trise[(local >= PULSE[0]) & (local < PULSE[1])] = VDD
-        vrs[on] = FINAL * (1 - np.exp(-local[on] / tau))
-        vb1[on] = 0.79
-        vb2[on] = 1.2
-        after = on & (local >= PULSE[1])
-        gate1[on] = 0.79
-        gate2[on] = 1.2
-        gate1[after] += error1
-        gate2[after] += error2
-    return time, np.column_stack([time, vdd, en, trise, vrs, vb1, vb2, gate1, gate2])
+        vrs[on] = FINAL * (1 - np.exp(-local[on] / plan["taus"][index + 1]))
+        since = time - start - plan["bypass_fall"][index] - EDGE / 2
+        for label, (gate, bias, level) in LINES.items():
+            shift = np.select([local < ON - 21.5e-9, local < ON - 11e-9, local < ON - 1e-9],
+                              [EARLY, TILT, -TILT], DROOP)
+            lines[bias][on] = level + shift[on]
+            error = np.where(since < 1.5e-9, DECOY, np.where(since < 4.5e-9, plan[label][index], TAIL))
+            ring = np.where((since >= 1.5e-9) & (since < 4.5e-9), ringing(since - 2e-9), 0.0)
+            if index == len(starts) - 1 and label in plan["strobe"]:
+                strobe = time - start - EDGE / 2 - sf.STROBE
+                error = np.where(np.abs(strobe) <= 1e-9, plan["strobe"][label], error)
+                ring = np.where(np.abs(strobe) <= 1e-9, ringing(strobe + 1e-9), ring)
+            gates[gate][on] = level + error[on] + ring[on]
+    columns = [time, vdd, sw_en, en, en_b, signals["trise"], signals["trise_b"], signals["bypass"],
+               signals["bypass_b"], vrs, lines["v(vb1)"], lines["v(vb2)"], lines["v(vbsink)"],
+               gates["v(xcore.gate1)"], gates["v(xcore.gate2)"], gates["v(xcore.xbuf.sgate)"]]
+    return np.column_stack(columns)
+
+
+def as_waves(data):
+    return {name: data[:, index] for index, name in enumerate(sf.COLUMNS)}
 
 
 def write_waves(folder, data):
     path = folder / "startup.dat"
-    np.savetxt(path, data, fmt="%.9e", header=" ".join(sf.COLUMNS), comments="")
+    np.savetxt(path, data, fmt="%.12e", header=" ".join(sf.COLUMNS), comments="")
     return path
 
 
@@ -68,32 +144,78 @@ def run_script(folder):
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("taus", [(0.5e-9, 1e-9, 2e-9, 1.5e-9, 1e-9, 0.8e-9),
-                                  (0.5e-9, 0.8e-9, 1e-9, 1.5e-9, 1e-9, 2e-9)])
-def test_known_settle_times_and_the_latest(tmp_path, taus):
-    _, data = startup_waves(taus, (1e-3, -3e-3, 2e-3, 0.5e-3, -1e-3), (2e-3, 1e-3, -1e-3, 5e-3, 0))
-    result = sf.figures(sf.read_waves(write_waves(tmp_path, data)))
-    expected = [tau * np.log(1 / sf.TOLERANCE) * 1e9 for tau in taus]
+@pytest.fixture(scope="module")
+def result():
+    return sf.figures(as_waves(startup_waves()))
+
+
+@pytest.mark.parametrize("taus", [(0.5e-9, 1e-9, 2e-9, 1.5e-9, 1e-9, 0.8e-9, 1.2e-9),
+                                  (0.5e-9, 0.8e-9, 1e-9, 1.5e-9, 1e-9, 1.2e-9, 2e-9)])
+def test_known_settle_times_and_the_latest(taus):
+    result = sf.figures(as_waves(startup_waves(slot_plan(taus=list(taus)))))
+    expected = [tau * np.log(1 / 0.02) * 1e9 for tau in taus]
     for name, value in zip(sf.CASES, expected):
         assert result[f"settle_{name}_ns"] == pytest.approx(value, abs=0.05)
     assert result["settle_ns"] == pytest.approx(max(expected), abs=0.05)
 
 
-@pytest.mark.parametrize("errors", [(1e-3, -3e-3, 2e-3, 0.5e-3, -1e-3), (-1e-3, 0.5e-3, 2e-3, -3e-3, 1e-3)])
-def test_worst_gate_error_keeps_its_sign(tmp_path, errors):
-    _, data = startup_waves((1e-9,) * 6, errors, tuple(-e for e in errors))
-    result = sf.figures(sf.read_waves(write_waves(tmp_path, data)))
-    assert result["gate1_err_mv"] == pytest.approx(-3.0, abs=1e-6)
-    assert result["gate2_err_mv"] == pytest.approx(3.0, abs=1e-6)
+def test_header_on_is_the_latest_en_b_fall_from_sw_en(result):
+    # en_b ramps down over 1 ns from 0.41 ns after sw_en starts to rise; sw_en crosses half
+    # supply 0.05 ns in and en_b crosses 10% 0.9 ns in
+    assert result["header_on_ns"] == pytest.approx(0.41 + 0.9 - 0.05, abs=1e-4)
+
+
+def test_skews_keep_the_worst_edge_and_its_sign(result):
+    assert result["trise_skew_ps"] == pytest.approx(-31.0, abs=0.01)
+    assert result["bypass_skew_ps"] == pytest.approx(-17.0, abs=0.01)
+    assert result["edge_skew_ps"] == pytest.approx(31.0, abs=0.01)
+
+
+def test_edge_skew_takes_the_larger_pair():
+    plan = slot_plan(bypass_b_start=[14e-12, -3e-12, 7e-12, 1e-12, -9e-12, 42e-12])
+    result = sf.figures(as_waves(startup_waves(plan)))
+    assert result["bypass_skew_ps"] == pytest.approx(42.0, abs=0.01)
+    assert result["edge_skew_ps"] == pytest.approx(42.0, abs=0.01)
+
+
+def test_bypass_hold_is_the_shortest(result):
+    assert result["bypass_hold_ns"] == pytest.approx(4.3, abs=1e-4)
+
+
+def test_gate_errors_after_the_bypass_worst_long_slot(result):
+    # slot 6 carries 40 mV errors of its own, which the long-code rows leave out
+    assert result["gate1_err_mv"] == pytest.approx(-3.0, abs=0.02)
+    assert result["gate2_err_mv"] == pytest.approx(5.0, abs=0.02)
+    assert result["sink_err_mv"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_gate_errors_in_the_other_order():
+    plan = slot_plan(gate1=[-1e-3, 0.5e-3, 2.5e-3, -0.4e-3, 1e-3, -40e-3],
+                     gate2=[0.0, -4e-3, 1e-3, 2e-3, 3e-3, 40e-3])
+    result = sf.figures(as_waves(startup_waves(plan)))
+    assert result["gate1_err_mv"] == pytest.approx(2.5, abs=0.02)
+    assert result["gate2_err_mv"] == pytest.approx(-4.0, abs=0.02)
+
+
+def test_strobe_errors_in_slot_6(result):
+    assert result["gate1_strobe_mv"] == pytest.approx(-1.7, abs=0.02)
+    assert result["gate2_strobe_mv"] == pytest.approx(4.2, abs=0.02)
+    assert result["strobe_after_bypass_ns"] == pytest.approx(15 - 9.5, abs=1e-4)
+
+
+def test_bypass_past_the_strobe_fails():
+    plan = slot_plan(bypass_fall=[16.6e-9, 16.5e-9, 16.7e-9, 16.2e-9, 16.9e-9, 15.5e-9])
+    with pytest.raises(sf.FigureError, match="still high at the strobe"):
+        sf.figures(as_waves(startup_waves(plan)))
 
 
 def test_prints_figures(tmp_path):
-    _, data = startup_waves((1e-9,) * 6, (0,) * 5, (0,) * 5)
-    write_waves(tmp_path, data)
+    write_waves(tmp_path, startup_waves())
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(printed["settle_ns"]) == pytest.approx(1e-9 * np.log(1 / sf.TOLERANCE) * 1e9, abs=0.05)
+    assert float(printed["settle_ns"]) == pytest.approx(2e-9 * np.log(1 / 0.02) * 1e9, abs=0.05)
+    assert float(printed["gate2_err_mv"]) == pytest.approx(5.0, abs=0.02)
 
 
 def test_missing_input_fails(tmp_path):
@@ -103,21 +225,20 @@ def test_missing_input_fails(tmp_path):
 
 
 def test_garbled_input_fails(tmp_path):
-    _, data = startup_waves((1e-9,) * 6, (0,) * 5, (0,) * 5)
-    path = write_waves(tmp_path, data)
+    path = write_waves(tmp_path, startup_waves())
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     assert run_script(tmp_path).returncode != 0
 
 
-def test_missing_slot_fails(tmp_path):
-    _, data = startup_waves((1e-9,) * 5, (0,) * 4, (0,) * 4, slots=SLOTS[:4])
+def test_missing_slot_fails():
+    plan = slot_plan(taus=[0.5e-9, 1e-9, 2e-9, 1.5e-9, 1e-9, 0.8e-9])
     with pytest.raises(sf.FigureError, match="complete cases"):
-        sf.figures(sf.read_waves(write_waves(tmp_path, data)))
+        sf.figures(as_waves(startup_waves(plan, slots=SLOTS[:5])))
 
 
-def test_current_that_never_settles_fails(tmp_path):
-    _, data = startup_waves((1e-9, 1e-9, 400e-9, 1e-9, 1e-9, 1e-9), (0,) * 5, (0,) * 5)
+def test_current_that_never_settles_fails():
+    plan = slot_plan(taus=[1e-9, 1e-9, 400e-9, 1e-9, 1e-9, 1e-9, 1e-9])
     with pytest.raises(sf.FigureError):
-        sf.figures(sf.read_waves(write_waves(tmp_path, data)))
+        sf.figures(as_waves(startup_waves(plan)))
