@@ -20,9 +20,12 @@ GUARD = 1e-9          # the window ends this long before en falls, when the head
 HOLD = 2e-9           # gate errors are read from this long after bypass falls, once the switches are open
 AVERAGE = 2e-9        # and averaged over this long, past the ringing of the input network
 STROBE = 15e-9        # comparator strobe after sw_en rises
+BOOST_END = 0.5e-9    # a line's boost offset is its mean over the 1 ns that ends this long
+BOOST_WINDOW = 1e-9   # before trise falls, clear of the switch edge
 HEADER_ON = 0.1       # en_b below this fraction of the supply turns the headers on
 GATES = (("gate1", "v(xcore.gate1)", "v(vb1)"), ("gate2", "v(xcore.gate2)", "v(vb2)"),
          ("sink", "v(xcore.xbuf.sgate)", "v(vbsink)"))
+LINES = (("vb1", "v(vb1)"), ("vb2", "v(vb2)"), ("vbsink", "v(vbsink)"))
 
 
 class FigureError(Exception):
@@ -135,6 +138,14 @@ def figures(waves):
             final = waves[bias][(time >= stop - FINAL_WINDOW) & (time <= stop)].mean()
             errors.append(mean_over(time, waves[gate], edge["bypass"][1] + HOLD, AVERAGE) - final)
         result[f"{label}_err_mv"] = worst(errors) * 1e3
+    # the lines while the boost copies still drive them: their mismatch shows here
+    for label, line in LINES:
+        offsets = []
+        for (switch, start, stop), edge in list(zip(slots, edges))[:LONG_SLOTS]:
+            final = waves[line][(time >= stop - FINAL_WINDOW) & (time <= stop)].mean()
+            begin = edge["trise"][1] - BOOST_END - BOOST_WINDOW
+            offsets.append(mean_over(time, waves[line], begin, BOOST_WINDOW) - final)
+        result[f"{label}_boost_mv"] = worst(offsets) * 1e3
     switch, start, stop = slots[-1]
     if edges[-1]["bypass"][1] >= switch + STROBE:
         raise FigureError(f"bypass is still high at the strobe of the slot at {start:.3g} s")

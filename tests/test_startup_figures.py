@@ -28,6 +28,7 @@ TAIL = 0.3e-3      # gate error from 4.5 ns after bypass falls to the end of the
 RING = 2e-3        # 2.5 GHz ringing on the gates while the error is read
 EARLY = 10e-3      # bias lines sit this high until 21.5 ns before en falls,
 TILT = 1e-3        # then this high and as low again in two 10 ns halves,
+SLOPE = 4e-3       # a line's boost offset ramps by this much a ns about its value
 DROOP = -5e-3      # and this low in the last 1 ns, as the headers open
 
 
@@ -51,6 +52,9 @@ def slot_plan(**changes):
         "gate2": [2e-3, 1e-3, -1e-3, 5e-3, 0.0, -40e-3],
         "sink": [-0.5e-3, 0.8e-3, -2.5e-3, 0.1e-3, 3.0e-3, 40e-3],
         "strobe": {"gate1": -1.7e-3, "gate2": 4.2e-3},
+        "vb1": [-2e-3, 3.5e-3, 1e-3, -0.5e-3, 0.0, 20e-3],
+        "vb2": [4e-3, -1e-3, -6e-3, 2e-3, 1e-3, 20e-3],
+        "vbsink": [1e-3, 2e-3, -1e-3, 0.5e-3, -7e-3, 20e-3],
     }
     plan.update(changes)
     return plan
@@ -112,9 +116,12 @@ def startup_waves(plan=None, slots=SLOTS):
         on = (local >= 0) & (local < ON)
         vrs[on] = FINAL * (1 - np.exp(-local[on] / plan["taus"][index + 1]))
         since = time - start - plan["bypass_fall"][index] - EDGE / 2
+        boost = time - start - plan["trise_fall"][index] - EDGE / 2 + 1e-9
         for label, (gate, bias, level) in LINES.items():
             shift = np.select([local < ON - 21.5e-9, local < ON - 11e-9, local < ON - 1e-9],
                               [EARLY, TILT, -TILT], DROOP)
+            offset = plan[bias[2:-1]][index] + SLOPE * boost / 1e-9
+            shift = np.where(np.abs(boost) <= 0.6e-9, offset, shift)
             lines[bias][on] = level + shift[on]
             error = np.where(since < 1.5e-9, DECOY, np.where(since < 4.5e-9, plan[label][index], TAIL))
             ring = np.where((since >= 1.5e-9) & (since < 4.5e-9), ringing(since - 2e-9), 0.0)
@@ -195,6 +202,13 @@ def test_gate_errors_in_the_other_order():
     result = sf.figures(as_waves(startup_waves(plan)))
     assert result["gate1_err_mv"] == pytest.approx(2.5, abs=0.02)
     assert result["gate2_err_mv"] == pytest.approx(-4.0, abs=0.02)
+
+
+def test_line_offsets_at_the_end_of_the_boost(result):
+    # slot 6 carries 20 mV offsets of its own, which the long-code figures leave out
+    assert result["vb1_boost_mv"] == pytest.approx(3.5, abs=0.02)
+    assert result["vb2_boost_mv"] == pytest.approx(-6.0, abs=0.02)
+    assert result["vbsink_boost_mv"] == pytest.approx(-7.0, abs=0.02)
 
 
 def test_strobe_errors_in_slot_6(result):
