@@ -19,9 +19,10 @@ xrs vrs vss vss sky130_fd_pr__res_high_po w=1.41 l=5
 * vpm serves the main sources and vpb the boost sources, each from its own diode on the boost
 * rail. The boost sources kick vpb when they turn off, and vpm stays clear of it, so the main
 * branches hold the lines while the gates settle. Both diode currents come from vp through an
-* NMOS mirror (vq), which keeps vn clear of the steps.
-xpq vq vp vddb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xnq vq vq vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* NMOS mirror (vq), which keeps vn clear of the steps. vq carries 100 uA into 60 um of mirror
+* gates, so it is up about 2 ns after en; at 25 uA the boost started 4 ns late at ss, -40 C.
+xpq vq vp vddb vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xnq vq vq vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xnqm vpm vq vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmpm vpm vpm vddbb vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xnqb vpb vq vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -63,19 +64,24 @@ xoff6 vb2 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xoff7 vbsink en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VB1, LNA GATE
-* 280 uA into a 20 um diode, 4 of M1's 5 um fingers at 14 uA/um; the switches
-* match those of the boost copies
-xp1 p1 vpm vddbb vdd sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
-xs1p vb1 en_b p1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xs1n vb1 en d1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xd1 d1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 70 uA into a 5 um copy of one M1 finger (1:32, 14 uA/um at VDS 0.8 V for 19 uA/um in M1
+* at 1.2 V); the switches match those of the boost copies. The branch is kept weak on purpose:
+* at 280 uA it charged gate1 within the bypass hold at any code, so calibration found code 0
+* at tt and the buffer gate, which it does not watch, missed the settle time.
+xp1 p1 vpm vddbb vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xs1p vb1 en_b p1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs1n vb1 en d1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1 d1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * VB1 BOOST
-* two copies of the vb1 branch, 560 uA while trise is high
-xp1b p1b vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=192 l=0.25 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
-xs1pb vb1 trise_b p1b vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-xs1nb vb1 trise d1b vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xd1b d1b vb1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* six copies of the vb1 branch, 420 uA while trise is high
+xp1b p1b vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=144 l=0.25 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
+xs1pb vb1 trise_b p1b vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
+xs1nb vb1 trise d1b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xd1b d1b vb1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* a dummy half the NMOS switch's width takes back its channel charge, which kicked vb1 8 mV
+* low when trise fell, more than the weak main branch restores within the bypass hold
+xs1dum vb1 trise_b vb1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * VBSINK, BUFFER SINK GATE
 * 100 uA into a 5 um diode, 20 uA/um as in the sink
