@@ -6,7 +6,7 @@ STAT := $(BUILD)/rtl/cal_sar_stat.json
 TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gmid test unit signoff wake wake-strong crossings pending clean
+.PHONY: all rtl gmid layout layout-plot test unit signoff wake wake-strong crossings pending clean
 
 all: rtl
 
@@ -30,11 +30,21 @@ gmid:
 	cd $(BUILD)/char && ngspice -b ../../char/gmid.sp > gmid.log
 	$(PYTHON) scripts/gmid_plot.py $(BUILD)/char doc/gmid.png
 
+# CORE LAYOUT
+# the kit's KLayout Python; the script takes under a second, so it always runs
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout:
+	mkdir -p $(BUILD)/layout
+	$(KLAYOUT_PYTHON) layout/core.py $(BUILD)/layout/core.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/render.py $(BUILD)/layout/core.gds doc/core.png $(PDK_ROOT)
+
 # TESTS
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
