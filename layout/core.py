@@ -15,11 +15,12 @@ TG1_N = {"w": 16, "dummy": 8}
 TG1_P = {"w": 16, "dummy": 8}
 TG2_N = {"w": 8, "dummy": 4}
 TG2_P = {"w": 32, "dummy": 16}
-# MIM capacitors (capm w x l) and which net takes the top plate (met4)
-CIN = {"w": 22, "l": 22, "top": "pad", "bottom": "gate1"}
-CF = {"w": 6, "l": 6, "top": "gate1", "bottom": "drain"}
-CC2 = {"w": 18, "l": 18, "top": "gate2", "bottom": "drain"}
-CFS = {"w": 16, "l": 16, "top": "sgate", "bottom": "vss"}
+# MIM capacitors, capm w x l. Top plates (met4): Cin on the pad, Cf on gate1, Cc2 on gate2, Cfs on
+# sgate; Cf and Cc2 have their bottom plates on the drain.
+CIN = {"w": 22, "l": 22}
+CF = {"w": 6, "l": 6}
+CC2 = {"w": 18, "l": 18}
+CFS = {"w": 16, "l": 16}
 # res_high_po: poly width and marker length
 RL = {"w": 5.73, "l": 1.6}
 RB1 = {"w": 0.35, "l": 27}
@@ -53,7 +54,7 @@ RAIL_EXT = 2.2       # gate rails run this far past the diffusion, for the via s
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("core")
-layer_index = {name: layout.layer(*number) for name, number in {**LAYERS}.items()}
+layer_index = {name: layout.layer(*number) for name, number in LAYERS.items()}
 label_index = {name: layout.layer(*number) for name, number in LABELS.items()}
 
 
@@ -289,40 +290,68 @@ def tg(x0, y0, kind, size, switch_gate, dummy_gate):
     return device
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
 def main(out):
-    # PLACEMENT (um); x0, y0 are the lower left corner of a device's diffusion
-    m1 = mos(28.8, 11.5, "n", M1["w"] / M1["nf"], alternate(M1["nf"], "vss", "drain"),
-             [("gate1", "both")] * M1["nf"], tie="vss")
-    rows = []
-    per_row = LNA_HEADER["nf"] // LNA_HEADER["rows"]
-    for row in range(LNA_HEADER["rows"]):
-        rows.append(mos(31.0, 27.0 + row * 8.0, "p", LNA_HEADER["w"] / LNA_HEADER["nf"],
-                        alternate(per_row, "vdd", "rtop"), [("en_b", "both")] * per_row, tie="vdd"))
-    for lower, upper in zip(rows, rows[1:]):
-        box("nwell", lower["outline"][0] - 0.055, lower["outline"][3] - 0.2, lower["outline"][2] + 0.055,
-            upper["outline"][1] + 0.2)
-    sink = mos(76.0, 3.5, "n", SINK["w"] / SINK["nf"], alternate(SINK["nf"], "vss", "out"),
-               [("sgate", "both")] * SINK["nf"], tie="vss")
-    follower = mos(76.0, 12.5, "n", FOLLOWER["w"] / FOLLOWER["nf"],
-                   alternate(FOLLOWER["nf"], "ftop", "out"), [("gate2", "both")] * FOLLOWER["nf"])
-    buf_header = mos(76.0, 21.5, "p", BUF_HEADER["w"] / BUF_HEADER["nf"],
-                     alternate(BUF_HEADER["nf"], "ftop", "vdd"), [("en_b", "both")] * BUF_HEADER["nf"],
-                     tie="vdd")
-    tg1_n = tg(10.0, 28.5, "n", TG1_N, "trise", "trise_b")
-    tg1_p = tg(18.5, 28.5, "p", TG1_P, "trise_b", "trise")
-    tg2_n = tg(58.0, 24.0, "n", TG2_N, "trise", "trise_b")
-    tg2_p = tg(66.0, 24.0, "p", TG2_P, "trise_b", "trise")
+    # PLACEMENT (um), from the RF input outward; x0, y0 of a device is its diffusion's lower left
     cin = mim(3.0, 3.0, CIN)
-    cf = mim(30.0, 3.0, CF)
-    cc2 = mim(49.0, 3.0, CC2)
-    cfs = mim(92.0, 3.0, CFS)
-    rl = resistor(40.8, 20.8, RL["w"], RL["l"])
-    rb1 = resistor(2.3 + 2.16, 42.5, RB1["w"], RB1["l"], vertical=False)
-    rb2 = resistor(3.2 + 2.16, 45.0, RB2["w"], RB2["l"], vertical=False)
-    rfs = resistor(92.5, 24.5, RFS["w"], RFS["l"])
+    cin_right, cin_top = cin["capm"][2], cin["capm"][3]
+    cin_middle = snap((cin["capm"][1] + cin_top) / 2)
+
+    finger = M1["w"] / M1["nf"]
+    m1_x = cin_right + 3.8
+    m1 = mos(m1_x, snap(cin_middle - finger / 2), "n", finger, alternate(M1["nf"], "vss", "drain"),
+             [("gate1", "both")] * M1["nf"], tie="vss")
+    cf = mim(m1_x + 1.2, 3.0, CF)
+    drain_x = m1["combs"]["drain"][0]
+    cc2 = mim(drain_x + 3.5, 3.0, CC2)
+    # rtop leaves RL's upper head on met3, which must clear Cc2's plate by 1.34
+    rl_y = max(m1["outline"][3] + 3.0, cc2["capm"][3] + 1.2 - RL["l"])
+    rl = resistor(drain_x + 1.03 - RL["w"], rl_y, RL["w"], RL["l"])
+
+    finger = LNA_HEADER["w"] / LNA_HEADER["nf"]
+    per_row = LNA_HEADER["nf"] // LNA_HEADER["rows"]
+    rows = []
+    for row in range(LNA_HEADER["rows"]):
+        y = rl[1][3] + 2.44 + row * (finger + 3.0)
+        rows.append(mos(m1_x + 2.2, y, "p", finger, alternate(per_row, "vdd", "rtop"),
+                        [("en_b", "both")] * per_row, tie="vdd"))
+    for lower, upper in zip(rows, rows[1:]):
+        box("nwell", lower["outline"][0] - 0.055, lower["outline"][3] - 0.2,
+            lower["outline"][2] + 0.055, upper["outline"][1] + 0.2)
+
+    tg1_y = cin_top + 3.5
+    tg1_p = tg(cin_right - 6.5, tg1_y, "p", TG1_P, "trise_b", "trise")
+    tg1_n = tg(cin_right - 15.0, tg1_y, "n", TG1_N, "trise", "trise_b")
+    tg2_x = rows[0]["diff"][2] + 5.8
+    tg2_n = tg(tg2_x, cc2["capm"][3] + 3.0, "n", TG2_N, "trise", "trise_b")
+    tg2_p = tg(tg2_x + 8.0, cc2["capm"][3] + 3.0, "p", TG2_P, "trise_b", "trise")
+
+    buf_x = max(tg2_x + 18.0, cc2["capm"][2] + 6.8)
+    finger = SINK["w"] / SINK["nf"]
+    sink = mos(buf_x, 3.5, "n", finger, alternate(SINK["nf"], "vss", "out"),
+               [("sgate", "both")] * SINK["nf"], tie="vss")
+    y = 3.5 + finger + 4.0
+    finger = FOLLOWER["w"] / FOLLOWER["nf"]
+    follower = mos(buf_x, y, "n", finger, alternate(FOLLOWER["nf"], "ftop", "out"),
+                   [("gate2", "both")] * FOLLOWER["nf"])
+    y += finger + 4.0
+    finger = BUF_HEADER["w"] / BUF_HEADER["nf"]
+    buf_header = mos(buf_x, y, "p", finger, alternate(BUF_HEADER["nf"], "ftop", "vdd"),
+                     [("en_b", "both")] * BUF_HEADER["nf"], tie="vdd")
+    cfs = mim(sink["diff"][2] + 3.8, 3.0, CFS)
+    rfs = resistor(cfs["capm"][0] + 0.5, cfs["capm"][3] + 5.5, RFS["w"], RFS["l"])
+
+    devices = (rows[-1], tg1_n, tg1_p, tg2_n, tg2_p, buf_header)
+    rb1_y = snap(max(device["outline"][3] for device in devices) + 1.2)
+    rb1 = resistor(2.3 + 2.16, rb1_y, RB1["w"], RB1["l"], vertical=False)
+    rb2 = resistor(3.2 + 2.16, rb1_y + 2.5, RB2["w"], RB2["l"], vertical=False)
 
     # OUTLINE, GROUND RING AND CHANNEL
-    width, height = 111.0, 59.0
+    channel_y = rb1_y + 5.0
+    width, height = cfs["capm"][2] + 3.0, channel_y + 11.5
     ring = (0.2, 0.2, width - 0.2, height - 0.2)
     sides = [(ring[0], ring[1], ring[2], ring[1] + 0.6), (ring[0], ring[3] - 0.6, ring[2], ring[3]),
              (ring[0], ring[1] + 0.6, ring[0] + 0.6, ring[3] - 0.6),
@@ -338,9 +367,9 @@ def main(out):
     box("boundary", 0, 0, width, height)
     channel = {}
     for k, net in enumerate(["vb1", "vb2", "vbsink", "trise", "trise_b", "en_b"]):
-        y = 47.5 + 1.4 * k
+        y = channel_y + 1.4 * k
         channel[net] = box("met2", 1.0, y, width - 1.0, y + 0.6)
-    channel["vdd"] = box("met2", 1.0, 56.1, width - 1.0, 57.3)
+    channel["vdd"] = box("met2", 1.0, channel_y + 8.6, width - 1.0, channel_y + 9.8)
 
     def up(x1, x2, y, net):
         """A met3 line from y up to a channel line, with cuts onto it."""
@@ -349,63 +378,66 @@ def main(out):
         cuts("via2", (x1 + 0.085, line[1] + 0.085, x2 - 0.085, line[3] - 0.085), 0.2, 0.2)
 
     # RF INPUT: PAD, CIN, GATE
-    box("met4", 0.0, 11.0, cin["capm"][0], 17.0)
-    label("met4", "pad", 0.5, 14.0)
-    gate_region = box("met3", cin["bottom"][2], cin["bottom"][1], 27.4, 31.5)
+    box("met4", 0.0, cin_middle - 3.0, cin["capm"][0], cin_middle + 3.0)
+    gate1_y = tg1_y + 1.5
+    gate_region = box("met3", cin["bottom"][2], cin["bottom"][1], m1_x - 1.4, gate1_y + 1.5)
     for end in ("top", "bottom"):
         gate_stack(m1, end, "left")
 
     # CF: BOTTOM PLATE ON THE DRAIN, TOP PLATE TO THE GATE
-    box("met4", 25.6, 5.0, cf["capm"][0], 7.0)
-    cuts("via3", (25.6, 5.2, 27.2, 6.8), 0.2, 0.2)
+    middle = (cf["capm"][1] + cf["capm"][3]) / 2
+    box("met4", cin_right + 0.6, middle - 1.0, cf["capm"][0], middle + 1.0)
+    cuts("via3", (cin_right + 0.6, middle - 0.8, m1_x - 1.6, middle + 0.8), 0.2, 0.2)
 
     # DRAIN
     comb_up(m1, "drain")
-    drain = box("met3", 45.5, 3.5, 46.5, 20.7)
-    box("met3", cf["bottom"][2], 3.5, 46.5, 5.5)
-    box("met3", 46.5, 4.0, cc2["bottom"][0], 20.0)
-    stack((45.6, rl[0][1] + 0.1, 46.4, rl[0][3] - 0.1), 1, 3)
-    label("met3", "drain", 46.0, 12.0)
+    box("met3", drain_x, 3.5, drain_x + 1.0, rl[0][3] - 0.1)
+    box("met3", cf["bottom"][2], 3.5, drain_x + 1.0, 5.5)
+    box("met3", drain_x + 1.0, cc2["bottom"][1] + 1.0, cc2["bottom"][0], cc2["bottom"][3] - 1.0)
+    stack((drain_x + 0.1, rl[0][1] + 0.1, drain_x + 0.9, rl[0][3] - 0.1), 1, 3)
 
     # LOAD AND LNA HEADER
     for row in rows:
         comb_up(row, "rtop")
         stack(row["combs"]["vdd"], 2, 3)
-        for end in ("top", "bottom"):
-            gate_stack(row, end, "left")
+        enable = gate_stack(row, "bottom", "left")
+        gate_stack(row, "top", "left")
+        if row is rows[0]:
+            up(enable[0], enable[2], enable[1], "en_b")
     rtop_x = rows[0]["combs"]["rtop"][0]
-    box("met3", rtop_x, 22.6, rtop_x + 1.0, rows[-1]["combs"]["rtop"][3])
-    box("met3", 44.0, 22.6, rtop_x + 1.0, 24.2)
-    stack((44.0, rl[1][1] + 0.1, 46.4, rl[1][3] - 0.1), 1, 3)
-    up(28.8, 29.6, rows[0]["rails"]["bottom"][1][1] - 0.05, "en_b")
-    up(30.0, 30.5, rows[0]["combs"]["vdd"][1], "vdd")
+    box("met3", rtop_x, rl[1][1] + 0.2, rtop_x + 1.0, rows[-1]["combs"]["rtop"][3])
+    box("met3", rl[1][2] - 2.4, rl[1][1] + 0.2, rtop_x + 1.0, rl[1][1] + 1.8)
+    stack((rl[1][2] - 2.4, rl[1][1] + 0.1, rl[1][2] - 0.13, rl[1][3] - 0.1), 1, 3)
+    vdd_comb = rows[0]["combs"]["vdd"]
+    up(vdd_comb[0], vdd_comb[2], vdd_comb[1], "vdd")
 
     # GROUND STRAPS FROM THE DEVICES TO THE RING
-    for x in (28.0, 37.5, 43.0):
+    for x in (m1_x - 0.8, cf["bottom"][2] + 1.2, drain_x - 2.5):
         box("met1", x, ring[1], x + 1.0, m1["taps"]["bottom"][3])
-    box("met1", 76.5, ring[1], 77.5, sink["taps"]["bottom"][3])
+    box("met1", buf_x + 0.5, ring[1], buf_x + 1.5, sink["taps"]["bottom"][3])
 
     # BUFFER
     gate2_low = gate_stack(follower, "bottom", "left")
     gate2_high = gate_stack(follower, "top", "left")
     box("met3", gate2_low[0], gate2_low[1], gate2_low[2], gate2_high[3])
-    cuts("via3", (gate2_low[0] + 0.1, 14.6, gate2_low[2] - 0.1, 16.4), 0.2, 0.2)
-    box("met4", cc2["capm"][2], 14.5, gate2_low[2], 16.5)
+    middle = (follower["diff"][1] + follower["diff"][3]) / 2
+    cuts("via3", (gate2_low[0] + 0.1, middle - 0.9, gate2_low[2] - 0.1, middle + 0.9), 0.2, 0.2)
+    box("met4", cc2["capm"][2], middle - 1.0, gate2_low[2], middle + 1.0)
     ftop_low = comb_up(follower, "ftop")
     ftop_high = comb_up(buf_header, "ftop")
     box("met3", ftop_low[0], ftop_low[1], ftop_low[2], ftop_high[3])
     out_low = comb_up(sink, "out")
     out_high = comb_up(follower, "out")
     box("met3", out_high[0], out_low[3] - 0.5, out_low[2], out_high[1] + 0.5)
-    label("met3", "out", out_low[0] + 0.25, (out_low[3] + out_high[1]) / 2)
     sgate_low = gate_stack(sink, "bottom", "right")
     sgate_high = gate_stack(sink, "top", "right")
     box("met3", sgate_low[0], sgate_low[1], sgate_low[2], sgate_high[3])
-    cuts("via3", (sgate_low[0] + 0.1, 5.1, sgate_low[2] - 0.1, 6.9), 0.2, 0.2)
-    box("met4", sgate_low[0], 5.0, cfs["capm"][0], 7.0)
-    header_en = gate_stack(buf_header, "bottom", "left")
+    middle = (sink["diff"][1] + sink["diff"][3]) / 2
+    cuts("via3", (sgate_low[0] + 0.1, middle - 0.9, sgate_low[2] - 0.1, middle + 0.9), 0.2, 0.2)
+    box("met4", sgate_low[0], middle - 1.0, cfs["capm"][0], middle + 1.0)
+    enable = gate_stack(buf_header, "bottom", "left")
     gate_stack(buf_header, "top", "left")
-    up(header_en[0], header_en[2], header_en[1], "en_b")
+    up(enable[0], enable[2], enable[1], "en_b")
     vdd_comb = buf_header["combs"]["vdd"]
     stack(vdd_comb, 2, 3)
     up(vdd_comb[0], vdd_comb[2], vdd_comb[1], "vdd")
@@ -420,36 +452,31 @@ def main(out):
     stack((cfs["bottom"][0] + 3.0, ring[1], cfs["bottom"][2] - 3.0, ring[1] + 0.6), 1, 3)
 
     # BIAS SWITCHES
-    for device, gate_line in ((tg1_n, None), (tg1_p, None), (tg2_n, None), (tg2_p, None)):
+    for device in (tg1_n, tg1_p, tg2_n, tg2_p):
         stack(device["combs"]["gate"], 2, 4)
         stack(device["combs"]["vb"], 2, 3)
+        switch, dummy = ("trise", "trise_b") if device in (tg1_n, tg2_n) else ("trise_b", "trise")
+        up(device["top"][0], device["top"][2], device["top"][1], switch)
+        up(device["bottom"][0], device["bottom"][2], device["bottom"][1], dummy)
+        bias = "vb1" if device in (tg1_n, tg1_p) else "vb2"
+        up(device["combs"]["vb"][0], device["combs"]["vb"][2], device["combs"]["vb"][1], bias)
     # gate1 on met4 from both gates and RB1 to the gate region
-    box("met4", rb1[0][0], 30.0, gate_region[2], 31.0)
-    cuts("via3", (gate_region[0] + 0.1, 30.1, gate_region[2] - 0.1, 30.9), 0.2, 0.2)
+    box("met4", rb1[0][0], gate1_y, gate_region[2], gate1_y + 1.0)
+    cuts("via3", (gate_region[0] + 0.1, gate1_y + 0.1, gate_region[2] - 0.1, gate1_y + 0.9), 0.2, 0.2)
     stack(pad(rb1[0]), 1, 4)
-    box("met4", rb1[0][0], 30.0, rb1[0][2], rb1[0][3])
+    box("met4", rb1[0][0], gate1_y, rb1[0][2], rb1[0][3])
     stack(pad(rb1[1]), 1, 3)
     up(rb1[1][0], rb1[1][2], rb1[1][1], "vb1")
-    up(tg1_n["bottom"][0], tg1_n["bottom"][2], tg1_n["bottom"][1], "trise_b")
-    up(tg1_n["combs"]["vb"][0], tg1_n["combs"]["vb"][2], tg1_n["combs"]["vb"][1], "vb1")
-    up(tg1_n["top"][0], tg1_n["top"][2], tg1_n["top"][1], "trise")
-    up(tg1_p["bottom"][0], tg1_p["bottom"][2], tg1_p["bottom"][1], "trise")
-    up(tg1_p["combs"]["vb"][0], tg1_p["combs"]["vb"][2], tg1_p["combs"]["vb"][1], "vb1")
-    up(tg1_p["top"][0], tg1_p["top"][2], tg1_p["top"][1], "trise_b")
-    # gate2 on met4 from both gates to Cc2's top plate, RB2 on met2
-    box("met4", tg2_n["combs"]["gate"][0], cc2["capm"][3] - 1.0, tg2_p["combs"]["gate"][2],
-        tg2_n["combs"]["gate"][3])
+    # gate2 on met4 from both gates down to Cc2's top plate, RB2 on met2
+    for device in (tg2_n, tg2_p):
+        comb = device["combs"]["gate"]
+        box("met4", comb[0], cc2["capm"][3] - 1.0, comb[2], comb[3])
+    comb = tg2_n["combs"]["gate"]
     stack(pad(rb2[1]), 1, 2)
-    box("met2", tg2_n["combs"]["gate"][0], tg2_n["combs"]["gate"][1], tg2_n["combs"]["gate"][2], rb2[1][3])
-    box("met2", tg2_n["combs"]["gate"][0], rb2[1][1], rb2[1][2], rb2[1][3])
+    box("met2", comb[0], comb[1], comb[2], rb2[1][3])
+    box("met2", comb[0], rb2[1][1], rb2[1][2], rb2[1][3])
     stack(pad(rb2[0]), 1, 3)
     up(rb2[0][0], rb2[0][2], rb2[0][1], "vb2")
-    up(tg2_n["bottom"][0], tg2_n["bottom"][2], tg2_n["bottom"][1], "trise_b")
-    up(tg2_n["combs"]["vb"][0], tg2_n["combs"]["vb"][2], tg2_n["combs"]["vb"][1], "vb2")
-    up(tg2_n["top"][0], tg2_n["top"][2], tg2_n["top"][1], "trise")
-    up(tg2_p["bottom"][0], tg2_p["bottom"][2], tg2_p["bottom"][1], "trise")
-    up(tg2_p["combs"]["vb"][0], tg2_p["combs"]["vb"][2], tg2_p["combs"]["vb"][1], "vb2")
-    up(tg2_p["top"][0], tg2_p["top"][2], tg2_p["top"][1], "trise_b")
     # wells of the PMOS halves to vdd
     for device in (tg1_p, tg2_p):
         tap = device["taps"]["top"]
@@ -459,10 +486,13 @@ def main(out):
         up(rect[0], rect[2], rect[1], "vdd")
 
     # PORT LABELS
-    for net in ["vb1", "vb2", "vbsink", "trise", "trise_b", "en_b", "vdd"]:
-        line = channel[net]
-        label("met2", net, line[0] + 0.5, (line[1] + line[3]) / 2)
-    label("met1", "vss", ring[0] + 0.3, height / 2)
+    spots = {"pad": ("met4", 0.5, cin_middle), "out": ("met3", out_low[0] + 0.25, out_low[3]),
+             "drain": ("met3", drain_x + 0.5, m1["diff"][3]), "vss": ("met1", ring[0] + 0.3, height / 2)}
+    for net, line in channel.items():
+        spots[net] = ("met2", line[0] + 0.5, (line[1] + line[3]) / 2)
+    assert sorted(spots) == sorted(PORTS)
+    for net, (layer, x, y) in spots.items():
+        label(layer, net, x, y)
     layout.write(out)
 
 
