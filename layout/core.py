@@ -111,7 +111,7 @@ def column_cuts(layer, x, y1, y2, size, pitch, margin):
 
 
 # MOSFET
-def mos(x0, y0, kind, width, columns, gates, straps=None, tie=None):
+def mos(x0, y0, kind, width, columns, gates, tie=None):
     """A multi-finger device with its diffusion's lower left corner at (x0, y0).
     columns: the net of each source/drain column, left to right; gates: (net, ends) of each finger,
     ends being "top", "bottom" or "both". The first column's net is strapped to a comb on the left,
@@ -152,7 +152,7 @@ def mos(x0, y0, kind, width, columns, gates, straps=None, tie=None):
             box("npc", first - 0.235, edge + sign * 0.15, last + 0.235, edge + sign * 0.52)
             rails[end] = (nets.pop(), box("met1", dl - RAIL_EXT, edge + sign * 0.19, dr + RAIL_EXT,
                                           edge + sign * 0.48))
-    for i, (net, ends) in enumerate(gates):
+    for i, (_, ends) in enumerate(gates):
         low = yb - (0.5 if ends in ("bottom", "both") else 0.13)
         high = yt + (0.5 if ends in ("top", "both") else 0.13)
         box("poly", gate_x[i], low, gate_x[i] + GATE_L, high)
@@ -162,7 +162,7 @@ def mos(x0, y0, kind, width, columns, gates, straps=None, tie=None):
 
     # straps and combs
     nets = list(dict.fromkeys(columns))
-    count = straps or max(2, round(width / 1.3))
+    count = max(2, round(width / 1.3))
     step = round(width / count / 0.01) * 0.01
     combs = {}
     left = (dl - COMB[1], dr + 0.1)
