@@ -64,24 +64,23 @@ xoff6 vb2 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xoff7 vbsink en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VB1, LNA GATE
-* 100 uA into a 7 um copy of M1's fingers (14 uA/um at VDS 0.8 V for 19 uA/um in M1 at
-* 1.2 V); the switches match those of the boost copies. The branch strength is a compromise:
+* 70 uA into a 5 um copy of one M1 finger (1:32, 14 uA/um at VDS 0.8 V for 19 uA/um in M1
+* at 1.2 V); the switches match those of the boost copies. The branch is kept weak on purpose:
 * at 280 uA it charged gate1 within the bypass hold at any code, so calibration found code 0
-* at tt; at 70 uA its time constant (about 2.6 ns) left 1 mV sigma of the boost copies'
-* mismatch on gate1 when the switches opened.
-xp1 p1 vpm vddbb vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xs1p vb1 en_b p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xs1n vb1 en d1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xd1 d1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* at tt and the buffer gate, which it does not watch, missed the settle time.
+xp1 p1 vpm vddbb vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xs1p vb1 en_b p1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs1n vb1 en d1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1 d1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * VB1 BOOST
-* four copies of the vb1 branch, 400 uA while trise is high
-xp1b p1b vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=128 l=0.25 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
-xs1pb vb1 trise_b p1b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* six copies of the vb1 branch, 420 uA while trise is high
+xp1b p1b vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=144 l=0.25 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
+xs1pb vb1 trise_b p1b vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
 xs1nb vb1 trise d1b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-xd1b d1b vb1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=30.32 ps=45.48
+xd1b d1b vb1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 * a dummy half the NMOS switch's width takes back its channel charge, which kicked vb1 8 mV
-* low when trise fell, more than the main branch restores within the bypass hold
+* low when trise fell, more than the weak main branch restores within the bypass hold
 xs1dum vb1 trise_b vb1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * VBSINK, BUFFER SINK GATE
