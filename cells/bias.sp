@@ -67,7 +67,8 @@ xoff7 vbsink en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 * 70 uA into a 5 um copy of one M1 finger (1:32, 14 uA/um at VDS 0.8 V for 19 uA/um in M1
 * at 1.2 V); the switches match those of the boost copies. The branch is kept weak on purpose:
 * at 280 uA it charged gate1 within the bypass hold at any code, so calibration found code 0
-* at tt and the buffer gate, which it does not watch, missed the settle time.
+* at tt and the buffer gate, which it does not watch, missed the settle time. The diode stays
+* a single 5 um finger, as in M1: a 7 um one sits in another model bin and set vb1 30 mV low.
 xp1 p1 vpm vddbb vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xs1p vb1 en_b p1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs1n vb1 en d1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
