@@ -26,7 +26,8 @@ xd8 nbias nbias ndio vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xd9 nbias nbias ndio vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GUARD
-* ten more diode units take half of the reference, so every branch drops to about 1/2
+* six more diode units take 3/8 of the reference, so every branch drops to about 5/8 and
+* the width grows by about 1.5
 xgsw ngd guard vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.32 as=2.9 pd=21.16 ps=26.45
 xg0 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg1 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,10 +35,6 @@ xg2 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xg3 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg4 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg5 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg6 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg7 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg8 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg9 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * START-UP KICK
 * The en edge lifts nbias close to its final value, so the unit current settles in about 1 ns
