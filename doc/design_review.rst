@@ -106,7 +106,8 @@ part stands in ``signoff/pending``.
      - high
      - Once the core is drawn, the ac and noise benches run with the extracted core inside the
        afe at all five corners.
-     - Not built yet: the rows gv, s11 and nf stay pending until the core is drawn.
+     - Until the core is drawn, the rows gv, s11 and nf are judged on the schematic afe at all
+       five corners (``ac``, ``noise``).
    * - S3
      - A boost that adds current into the vb1 and vb2 diodes for the whole pulse drives the
        gates about 100 mV past their final bias, and calibration accepts the overshoot.
