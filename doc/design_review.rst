@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it and reported only faults that they could show. A second review later
-added three cases (S1 to S3). Each row gives the failing case, its severity, the fix as built and
+added three cases (S1 to S3), and the review of the first whole circuit seventeen (C1 to C17). Each row gives the failing case, its severity, the fix as built and
 the test or run that covers it. Where the covering part is not built yet, the row says so and the
 part stands in ``signoff/pending``.
 
@@ -116,3 +116,116 @@ part stands in ``signoff/pending``.
        so the final vb1 and vb2 do not move.
      - The project row ``boost_gate1_error`` (``startup.gate1_err_mv`` within 5 mV, 2 ns after a
        15 ns trise) at every corner, and ``wake.vb1_ts_v``.
+   * - C1
+     - The wake bench applied -20 dBm (EMF 63.2 mV) while its comment and the plan said -40 dBm.
+     - high
+     - The tone is -40 dBm, an EMF amplitude of 6.32 mV from 50 ohm. The -20 dBm wake-up is the
+       make target ``wake-strong``.
+     - ``wake`` at every corner and in the mismatch run; ``make wake-strong``, recorded in the
+       README.
+   * - C2
+     - The replica read high by half its designed delta, because res_high_po's contact head does
+       not scale with length.
+     - high
+     - The replica's load is RL's two units with a string of three units of nearly their length
+       across them (0.85 of RL), so head and body weigh alike at every corner.
+     - ``replica`` bench: row ``replica_delta`` (at least 41 mV, 4 sigma plus the systematic
+       offset) at every corner. The fault ``replica_reads_low`` (one shunt unit ten times too
+       long) must fail it.
+   * - C3
+     - Replica and drain differed by 45 mV sigma in mismatch, mostly from separate bias diodes.
+     - high
+     - The replica gate is on the vb1 diode, the replica is 1:1, and RL is two long units.
+     - Row ``replica_sigma`` (at most 10 mV in 30 samples); ``settle_mismatch``.
+   * - C4
+     - The buffer's sink line was the slowest bias line at ss_cold.
+     - high
+     - The vbsink branch has a boost copy, and a low-Vt switch shorts the sink filter's resistor
+       while bypass is high; the filter stays for noise.
+     - Row ``sink_gate_error`` (startup bench, within 5 mV after the bypass) at every corner;
+       ``settle`` at ss_cold.
+   * - C5
+     - The closed switches rectify a -20 dBm signal and hold the offset for RB C.
+     - medium
+     - No release phase is built. The bypass now ends after the boost, and the -20 dBm wake-up is
+       recorded.
+     - ``make wake-strong`` at tt and ss_cold, recorded in the README and listed in
+       ``signoff/pending`` where it misses 20 ns.
+   * - C6
+     - trise_b lagged trise by 150 to 240 ps, and the startup bench used ideal edges.
+     - medium
+     - Balanced outputs for trise and bypass; the startup bench runs the DAC and the pulse
+       generator, so the switches see the real edges.
+     - Row ``switch_skew`` (at most 50 ps) at every corner; ``boost_gate1_error``,
+       ``boost_gate2_error`` and ``sink_gate_error`` with the real edges.
+   * - C7
+     - The IIP3 at ff_cold was read from an IM3 slope of 2.4, outside the 3:1 region.
+     - medium
+     - The drain and the buffer gate have slope 3.0; the source follower adds its own product
+       near -94 dBV at the output. The figure is the lowest single-level intercept over -40,
+       -35 and -30 dBm and both sidebands, and the script fails when a product is within 20 dB of
+       the record's floor.
+     - ``iip3`` at every corner, ff_cold included; reported rows ``im3_slope_low`` and
+       ``im3_slope_high``; ``tests/test_two_tone.py``.
+   * - C8
+     - The buffer gate's error after trise had no row, and slot drift was only printed.
+     - medium
+     - Rows on both.
+     - Rows ``boost_gate2_error`` (within 6 mV) and ``pulse_slot_drift`` (within 2%) at every
+       corner.
+   * - C9
+     - Measurement tests survived mutations (tolerance from the constant under test, the standby
+       window, the conjugate in mu, a sweep that stops at 19.905 GHz).
+     - medium
+     - Expected values from literals; standby levels that differ by slot, in both orders, with a
+       decaying tail; a complex S11 case; a sweep that reaches 20 GHz and a script that fails
+       when it does not.
+     - ``tests/test_startup_figures.py``, ``tests/test_wake_figures.py``,
+       ``tests/test_stability.py``; each listed mutation fails a test.
+   * - C10
+     - The logic bench answered at once, and an unknown pass at code 0 read as a pass.
+     - medium
+     - The bench's comparator gives X at the strobe and its answer 8 ns later; the code-0 trial
+       is written as the search is, so only a known pass applies code 0.
+     - ``tests/test_logic.py`` with cases of an unknown answer in the search and at code 0;
+       moving the sample to the first clock after the strobe fails it.
+   * - C11
+     - NF was 4.51 dB at ss_hot on the schematic, 0.49 dB from the limit before the layout.
+     - medium
+     - M1 of 40 fingers, Cin 23 um, Cf 4.5 um, RL 130 ohm: 3.77 dB at ss_hot on the schematic.
+     - ``nf`` at every corner on the extracted core.
+   * - C12
+     - The header-on time was never rerun with the final en_b load.
+     - low
+     - Run with the real load; the driver did not need resizing.
+     - Row ``header_on`` (at most 1 ns, startup bench) at every corner.
+   * - C13
+     - The boost copies' mismatch stayed on the gates when the switches opened.
+     - high
+     - Each boost ends 3.5 to 5.9 ns before its switch opens, so the gates settle on the main
+       branches; the vb2 main branch carries 400 uA.
+     - ``settle_mismatch``; rows ``gate1_strobe_mismatch`` and the reported
+       ``gate2_strobe_mismatch`` and ``vb1_boost_mismatch`` in the startup bench's mismatch run.
+   * - C14
+     - The comparator's input filter loads the drain in operation.
+     - low
+     - None needed; the load stays in every bench.
+     - ``gv`` and ``nf`` at every corner.
+   * - C15
+     - M1's gate resistance is in no netlist.
+     - medium
+     - Every M1 finger is contacted at both ends in the layout; the gate resistance from the
+       drawn geometry and its NF cost are stated beside the nf figure in the README.
+     - ``layout/core.py`` and the README's NF row.
+   * - C16
+     - A vbsink boost on the reference's vp would disturb the reference.
+     - medium
+     - The vbsink source is on the main mirror of the boost rail, not on vp, and its boost copy on
+       the boost mirror.
+     - Row ``startup`` and ``sink_gate_error`` at every corner.
+   * - C17
+     - A code calibrated under a strong signal is used at a weak one.
+     - medium
+     - No release phase is built; the case is recorded.
+     - ``make wake-strong`` (calibration at -20 dBm, operation at -40 dBm) at tt and ss_cold,
+       recorded in the README and listed in ``signoff/pending`` where it misses 20 ns.

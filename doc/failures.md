@@ -96,21 +96,74 @@ note says otherwise.
   refused the file as not increasing. Fix: 10 digits in the deck, and the reader keeps the last
   point of a repeated time stamp (time that runs backwards still fails).
 
+## Corners and mismatch
+
+These notes come from closing the corners and the mismatch run on the schematic. Figures name their
+corner.
+
+- **Every trial failed at ss_cold at -40 dBm, and settle reached 54 ns.** The wake bench applied
+  -20 dBm instead of -40 dBm, and the large signal hid a replica that read only half of its designed
+  delta: res_high_po's contact head does not scale with length, so units 10% shorter were only 5.5%
+  lower. Fix: the tone at -40 dBm (EMF amplitude 6.32 mV), and the replica's load built from RL's two
+  units with a string of three units of nearly their length across them, so head and body weigh
+  alike and the ratio (0.85 of RL) holds within 0.1% over the corners.
+- **Replica against the drain, 45 mV sigma.** The LNA and the replica had separate 5 um bias
+  diodes, and vb1 minus vbrep explained most of the spread. Fix: the replica gate on the vb1 diode.
+  A 1:2 replica then gave 12.6 mV sigma, and a single RL unit has about 1% head mismatch (5 to 6 mV
+  at the drain). Fix: a 1:1 replica and RL from two long units, 6.3 mV sigma in 30 samples.
+- **Replica bench drain drifting 4.7 mV over 40 ns at ss_cold.** Code 8 left gate1 61 mV low, and
+  RB1 C is 63 to 67 ns, not 35 ns. Fix: the longest pulse, a window at 480 to 500 ns, and a drift
+  check that fails the run. A mismatch sample whose pulse ran 60.7 ns failed the old 60 ns trise
+  limit, which is now 100 ns.
+- **NF of 4.51 dB at ss_hot.** Fix: M1 of 40 fingers instead of 32, Cin 23 um, Cf 4.5 um and RL of
+  130 ohm, for 3.77 dB at ss_hot on the schematic. A larger RL with the wider M1 only moved the drain
+  down and slowed its settling at ss_cold, for no gain.
+- **Gates kept the boost copies' mismatch.** When the switches opened, gate1 and gate2 held the
+  combined value of the main branch and its boost copies. Fix: a boost pulse (trise) and a longer
+  bypass pulse, so each boost ends 3.5 to 5.9 ns before its switch opens and the gates settle on the
+  main branches. The bypass hold was first 12.7 ns at tt, past the strobe, and is now set by a
+  shorter hold resistor.
+- **Code 0 at tt and 32 ns settle with a 280 uA vb1 branch.** The strong main branch charged gate1
+  inside the hold at any code, so calibration was blind, while gate2 was dragged by a late drain
+  swing that the comparison does not watch. Fix: the vb1 main branch back at 70 uA into one 5 um
+  finger, with six boost copies. A 7 um diode at 100 uA falls in another model bin, where vb1 sat
+  30 mV low and NF at ss_hot rose by 0.44 dB, so it was not kept.
+- **Boost started 4 ns late at ss_cold.** The vq mirror gate charged at only 25 uA. Fix: 100 uA.
+- **Boost switch-off kicked vb1 by -8 mV and vb2 by +5 to +7 mV.** Fix: charge dummies on vb1 and
+  vb2 beside the boost switches.
+- **trise_b lagged trise by 23 to 41 ps, and by 150 to 240 ps in the first circuit.** Fix: a
+  complementary output through an inverter and an always-on pass gate, tied by a weak
+  cross-coupled pair, with the stages resized; 12 to 24 ps now.
+- **Sink line slowest at ss_cold.** The sink gate filter charged only from the 50 uA vbsink branch
+  through Rf. Fix: the vbsink source on the boost-side mirror, its own boost copy, and a low-Vt
+  switch that shorts Rf while bypass is high.
+- **Gate errors read at a single point caught 3 mV of ringing** in the input network. Fix: the
+  errors are means over 2 to 4 ns after the bypass falls.
+- **Settle of 21.3 ns at ss_cold.** The gain stays 2.7 dB low while the bypass switches hold gate1
+  and gate2 on the bias lines, and the guarded pulse at code 12 was 12.6 ns, so the switches opened
+  near 20 ns. The guard's ratio of 1.8 dated from the first circuit, where the buffer gate settled
+  after the drain. Fix: six guard diode units instead of ten, a ratio of 1.50 to 1.54; 18.9 ns at
+  ss_cold.
+- **IIP3 with no figure at ff_cold.** The IM3 slope from -40 to -30 dBm is 2.4 at the output, while
+  at the drain and at the buffer gate it is 3.0. The source follower adds its own product, near
+  -94 dBV at the output from -40 to -30 dBm, which first adds to the LNA's product and then
+  cancels part of it. Numerics were ruled out (reltol 1e-6 and a 2 ps step give the same lines).
+  Fix of the figure: the lowest single-level intercept over -40, -35 and -30 dBm and both
+  sidebands, with the slopes reported, so the figure cannot be optimistic.
+
 ## Open
 
-- **Settling at ss_cold (54 ns), ff_hot (34 ns) and in mismatch (up to 64 ns).** In every failing run
-  the output mean steps 20 to 40 mV low when trise ends, even after a 16.8 ns pulse at ss_cold, and
-  recovers with a time constant near RB C (35 to 40 ns). The step is an error left on the gates when
-  the switches open: the boost copies and the switches' charge leave gate1 and gate2 a few mV from
-  their final bias, and gate1's error is multiplied by gm RL (about 7) at the drain. A longer pulse
-  does not remove it. The likely fix is to turn the boost off a few ns before the switches open, so
-  the gates settle on the unboosted mirrors first. Not tried yet.
-- **Replica against the LNA in mismatch.** The vb1 and vbrep diodes are 5 um devices at 75 uA. In 15
-  mismatch seeds of a scratch run, the LNA current through its own mirror spread from 3.1 to 4.2 mA
-  (about 8% sigma, 45 mV at the drain), and the replica path has its own spread, against a delta of
-  about 40 mV. Calibration then passes or fails on mismatch rather than on settling.
-- **The comparison passes on the drain's undershoot.** With the replica drawn 10% low of the drain's
-  final value (a first version of the replica fault), calibration still passed at code 12 at tt,
-  because after the longer pulses the drain at t_s sits below its final value. The drain does not
-  always approach from above, as the plan assumed. The fault now uses a replica that reads far low,
-  and the undershoot itself belongs to the step described above.
+- **Calibration at 105 C used at -40 C (wake_cross).** Calibrating at ss, 105 C finds code 3, and
+  that code at -40 C settles only after 111 ns with the least gain at -7 dB (ff: code 1, 123 ns).
+  The reverse direction meets 20 ns (17.6 ns at ss, 11.5 ns at ff). The width needed at -40 C is
+  about three times the width needed at 105 C (ss: codes 12 and 3, guarded 10.3 and 3.4 ns), because
+  the constant-gm branches that charge the gates carry less current when cold and vb1 sits higher,
+  while the DAC's own reference keeps the width flat over temperature. Attempt 1 is the design as
+  built. The direction of a fix is a code that stands for a boost charge rather than a time, with
+  the starve current taken from the bias reference, so that the width stretches when the boost
+  current falls. Not tried yet.
+- **gate1 at the strobe in mismatch.** In 10 samples of the startup bench at tt, gate1's error at
+  the strobe is -2.09 to +0.82 mV (sigma 0.97 mV) against the row's 1.5 mV. The 70 uA vb1 branch has
+  a time constant of about 2.6 ns, so a 4.6 ns hold leaves about a sixth of the boost copies'
+  5.8 mV offset. A stronger branch removes it but makes calibration blind (see above). The
+  whole-circuit mismatch run settles in 10 of 10 samples.
