@@ -62,11 +62,12 @@ wake: rtl
 
 # STRONG SIGNAL, RECORDED IN THE README
 # -20 dBm (EMF amplitude 63.2 mV) through calibration and operation, then calibration at
-# -20 dBm and operation at -40 dBm
+# -20 dBm and operation at -40 dBm. A missed row is a recorded result here, so the second run
+# goes ahead after a miss in the first.
 wake-strong: rtl
-	signoff sim $(CONFIG) wake --corner tt,ss_cold --samples 0 --at emf=63.2m \
+	-signoff sim $(CONFIG) wake --corner tt,ss_cold --samples 0 --at emf=63.2m \
 	  --out $(BUILD)/wake-strong
-	signoff sim $(CONFIG) wake --corner tt,ss_cold --samples 0 --at emf_cal=63.2m \
+	-signoff sim $(CONFIG) wake --corner tt,ss_cold --samples 0 --at emf_cal=63.2m \
 	  --out $(BUILD)/wake-strong-cal
 
 # CROSSINGS, RECORDED IN DOC/CROSSINGS.MD
