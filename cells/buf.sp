@@ -2,7 +2,7 @@
 
 * COUPLING
 * Cc2 0.66 pF, about seven times the gate2 node, so about 1 dB lost
-xcc2 drain gate sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcc2 gate drain sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * FOLLOWER AND HEADER
 * gm/ID 12 at 21 uA/um (2.1 mA, gm 25 mS); 1:5 copy of the vb2 diode
@@ -22,7 +22,4 @@ xbys vbsink bypass sgate vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16
 xbyd sgate bypass_b sgate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1:24 against the 5 um vbsink diode, which makes up for its lower VDS (0.37 V against 0.82 V)
 xms out sgate vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
-
-* WIRE LOADS
-cwo out vss 5f    $ output net to the pin
 .ends buf

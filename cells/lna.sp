@@ -11,7 +11,7 @@ xcin pad gate sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xm1 drain gate vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 * Cf 43 fF; with M1's Cgd it sets the input match. A smaller Cf gives more gain and less NF,
 * and s11 at ff_hot is the limit (-8.8 dB here, against -7); the layout's fringe on Cf moves it back.
-xcf drain gate sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcf gate drain sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * LOAD AND HEADER
 * RL 130 ohm, 0.5 V at 3.9 mA, so the drain sits near 1.26 V at tt. With M1's 40 fingers a larger
@@ -22,8 +22,4 @@ xrl1 drain rtop vss sky130_fd_pr__res_high_po w=5.73 l=3.3
 xrl2 drain rtop vss sky130_fd_pr__res_high_po w=5.73 l=3.3
 * header Ron 8 ohm, 6% of RL
 xhdr rtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.15 nf=84 ad=60.9 as=62.35 pd=444.4 ps=454.9
-
-* WIRE LOADS
-cwg gate vss 3f   $ gate net, Cin to M1
-cwd drain vss 5f  $ drain net to Cf, RL and Cc2
 .ends lna
