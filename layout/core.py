@@ -4,30 +4,31 @@ import klayout.db as db
 
 # SIZES (um), as in cells/lna.sp, cells/buf.sp and cells/bias_sw.sp
 # MOSFETs: total width, fingers, and for the multi-row header the rows it is split into.
-M1 = {"w": 160, "nf": 32}
+M1 = {"w": 200, "nf": 40}
 LNA_HEADER = {"w": 420, "nf": 84, "rows": 2}
 FOLLOWER = {"w": 100, "nf": 20}
 BUF_HEADER = {"w": 100, "nf": 20}
 SINK = {"w": 120, "nf": 24}
 # Transmission gates: switch and charge dummy widths. The dummy is half the switch and is drawn
 # as one finger on each side of a four-finger switch, so every finger is a quarter of the switch.
-TG1_N = {"w": 16, "dummy": 8}
+TG1_N = {"w": 16, "dummy": 8, "low_vt": True}
 TG1_P = {"w": 16, "dummy": 8}
 TG2_N = {"w": 8, "dummy": 4}
-TG2_P = {"w": 32, "dummy": 16}
+TG2_P = {"w": 16, "dummy": 8}
+BYPASS = {"w": 8, "dummy": 4, "low_vt": True}   # sink filter bypass across Rf
 # MIM capacitors, capm w x l. Top plates (met4): Cin on the pad, Cf on gate1, Cc2 on gate2, Cfs on
 # sgate; Cf and Cc2 have their bottom plates on the drain.
-CIN = {"w": 22, "l": 22}
-CF = {"w": 6, "l": 6}
+CIN = {"w": 23, "l": 23}
+CF = {"w": 4.5, "l": 4.5}
 CC2 = {"w": 18, "l": 18}
 CFS = {"w": 16, "l": 16}
 # res_high_po: poly width and marker length
-RL = {"w": 5.73, "l": 1.6}
+RL = {"w": 5.73, "l": 3.3, "units": 2}
 RB1 = {"w": 0.35, "l": 27}
 RB2 = {"w": 0.35, "l": 50}
 RFS = {"w": 1.41, "l": 16}
 
-PORTS = "pad out drain vb1 vb2 vbsink en_b trise trise_b vdd vss".split()
+PORTS = "pad out drain vb1 vb2 vbsink en_b bypass bypass_b vdd vss".split()
 
 # LAYERS
 LAYERS = {
@@ -35,6 +36,7 @@ LAYERS = {
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "lvtn": (125, 44),
     "boundary": (235, 4),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -111,11 +113,13 @@ def column_cuts(layer, x, y1, y2, size, pitch, margin):
 
 
 # MOSFET
-def mos(x0, y0, kind, width, columns, gates, tie=None):
+def mos(x0, y0, kind, width, columns, gates, tie=None, low_vt=False, padded=()):
     """A multi-finger device with its diffusion's lower left corner at (x0, y0).
     columns: the net of each source/drain column, left to right; gates: (net, ends) of each finger,
     ends being "top", "bottom" or "both". The first column's net is strapped to a comb on the left,
-    the other net to a comb on the right; tie joins one of them to the taps above and below."""
+    the other net to a comb on the right; tie joins one of them to the taps above and below.
+    The columns of a padded net have met1 only under their own straps, which takes the met1
+    sidewall between neighbouring columns off that net."""
     fingers = len(gates)
     assert len(columns) == fingers + 1
     dl = x0
@@ -127,11 +131,12 @@ def mos(x0, y0, kind, width, columns, gates, tie=None):
     box("diff", dl, yb, dr, yt)
 
     # source and drain columns
-    for x in column_x:
+    for x, net in zip(column_x, columns):
         low, high = column_cuts("licon", x, yb, yt, 0.17, 0.34, 0.06)
         box("li", x - 0.085, low - 0.08, x + 0.085, high + 0.08)
-        column_cuts("mcon", x, max(low - 0.08, yb + 0.06), min(high + 0.08, yt - 0.06), 0.17, 0.36, 0)
-        box("met1", x - 0.13, yb, x + 0.13, yt)
+        if net not in padded:
+            column_cuts("mcon", x, max(low - 0.08, yb + 0.06), min(high + 0.08, yt - 0.06), 0.17, 0.36, 0)
+            box("met1", x - 0.13, yb, x + 0.13, yt)
 
     # gates, contact heads and rails
     rails = {}
@@ -176,6 +181,9 @@ def mos(x0, y0, kind, width, columns, gates, tie=None):
         for x, column_net in zip(column_x, columns):
             if column_net == net:
                 cuts("via1", (x - 0.075, y1 + 0.085, x + 0.075, y2 - 0.085), 0.15, 0.17)
+                if net in padded:
+                    box("met1", x - 0.13, y1, x + 0.13, y2)
+                    column_cuts("mcon", x, y1 + 0.06, y2 - 0.06, 0.17, 0.36, 0)
     low = min(b[1] for b in strap_boxes)
     high = max(b[3] for b in strap_boxes)
 
@@ -193,6 +201,8 @@ def mos(x0, y0, kind, width, columns, gates, tie=None):
     box("psdm" if well_tap else "nsdm", *grow((dl, yb, dr, yt), 0.125))
     if well_tap:
         box("nwell", *grow((dl - COMB[1], yb - 1.16, dr + COMB[1], yt + 1.16), 0.18))
+    if low_vt:
+        box("lvtn", *grow((dl, yb, dr, yt), 0.18))
 
     for k, net in enumerate(nets):
         x1, x2 = (dl - COMB[1], dl - COMB[0]) if k == 0 else (dr + COMB[0], dr + COMB[1])
@@ -284,7 +294,7 @@ def tg(x0, y0, kind, size, switch_gate, dummy_gate):
     assert abs(size["dummy"] - 2 * finger) < 1e-9
     columns = ["gate", "gate", "vb", "gate", "vb", "gate", "gate"]
     gates = [(dummy_gate, "bottom")] + [(switch_gate, "top")] * 4 + [(dummy_gate, "bottom")]
-    device = mos(x0, y0, kind, finger, columns, gates)
+    device = mos(x0, y0, kind, finger, columns, gates, low_vt=size.get("low_vt", False))
     device["bottom"] = gate_stack(device, "bottom", "left")
     device["top"] = gate_stack(device, "top", "right")
     return device
@@ -302,14 +312,21 @@ def main(out):
 
     finger = M1["w"] / M1["nf"]
     m1_x = cin_right + 3.8
+    # M1's drain columns carry met1 only under the drain straps. That takes about 12 fF of
+    # sidewall off the drain, and the li between the straps adds well under an ohm against RL.
     m1 = mos(m1_x, snap(cin_middle - finger / 2), "n", finger, alternate(M1["nf"], "vss", "drain"),
-             [("gate1", "both")] * M1["nf"], tie="vss")
+             [("gate1", "both")] * M1["nf"], tie="vss", padded=("drain",))
     cf = mim(m1_x + 1.2, 3.0, CF)
     drain_x = m1["combs"]["drain"][0]
     cc2 = mim(drain_x + 3.5, 3.0, CC2)
     # rtop leaves RL's upper head on met3, which must clear Cc2's plate by 1.34
     rl_y = max(m1["outline"][3] + 3.0, cc2["capm"][3] + 1.2 - RL["l"])
-    rl = resistor(drain_x + 1.03 - RL["w"], rl_y, RL["w"], RL["l"])
+    # the units run leftward from the drain bus, their heads joined on met1 at each end
+    units = [resistor(drain_x + 1.03 - RL["w"] - k * (RL["w"] + 1.5), rl_y, RL["w"], RL["l"])
+             for k in range(RL["units"])]
+    for end in (0, 1):
+        box("met1", units[-1][end][0], units[-1][end][1], units[0][end][2], units[0][end][3])
+    rl = units[0]
 
     finger = LNA_HEADER["w"] / LNA_HEADER["nf"]
     per_row = LNA_HEADER["nf"] // LNA_HEADER["rows"]
@@ -323,11 +340,11 @@ def main(out):
             lower["outline"][2] + 0.055, upper["outline"][1] + 0.2)
 
     tg1_y = cin_top + 3.5
-    tg1_p = tg(cin_right - 6.5, tg1_y, "p", TG1_P, "trise_b", "trise")
-    tg1_n = tg(cin_right - 15.0, tg1_y, "n", TG1_N, "trise", "trise_b")
+    tg1_p = tg(cin_right - 6.5, tg1_y, "p", TG1_P, "bypass_b", "bypass")
+    tg1_n = tg(cin_right - 15.0, tg1_y, "n", TG1_N, "bypass", "bypass_b")
     tg2_x = rows[0]["diff"][2] + 5.8
-    tg2_n = tg(tg2_x, cc2["capm"][3] + 3.0, "n", TG2_N, "trise", "trise_b")
-    tg2_p = tg(tg2_x + 8.0, cc2["capm"][3] + 3.0, "p", TG2_P, "trise_b", "trise")
+    tg2_n = tg(tg2_x, cc2["capm"][3] + 3.0, "n", TG2_N, "bypass", "bypass_b")
+    tg2_p = tg(tg2_x + 8.0, cc2["capm"][3] + 3.0, "p", TG2_P, "bypass_b", "bypass")
 
     buf_x = max(tg2_x + 18.0, cc2["capm"][2] + 6.8)
     finger = SINK["w"] / SINK["nf"]
@@ -343,8 +360,9 @@ def main(out):
                      [("en_b", "both")] * BUF_HEADER["nf"], tie="vdd")
     cfs = mim(sink["diff"][2] + 3.8, 3.0, CFS)
     rfs = resistor(cfs["capm"][0] + 0.5, cfs["capm"][3] + 5.5, RFS["w"], RFS["l"])
+    bypass = tg(cfs["capm"][0] + 6.0, cfs["capm"][3] + 3.0, "n", BYPASS, "bypass", "bypass_b")
 
-    devices = (rows[-1], tg1_n, tg1_p, tg2_n, tg2_p, buf_header)
+    devices = (rows[-1], tg1_n, tg1_p, tg2_n, tg2_p, buf_header, bypass)
     rb1_y = snap(max(device["outline"][3] for device in devices) + 1.2)
     rb1 = resistor(2.3 + 2.16, rb1_y, RB1["w"], RB1["l"], vertical=False)
     rb2 = resistor(3.2 + 2.16, rb1_y + 2.5, RB2["w"], RB2["l"], vertical=False)
@@ -365,15 +383,22 @@ def main(out):
         box("met1", *side)
         box("psdm", *grow(side, 0.125))
     box("boundary", 0, 0, width, height)
+    # bypass and bypass_b switch in opposite directions, so vdd runs between them; the bias
+    # lines keep clear of both
     channel = {}
-    for k, net in enumerate(["vb1", "vb2", "vbsink", "trise", "trise_b", "en_b"]):
-        y = channel_y + 1.4 * k
-        channel[net] = box("met2", 1.0, y, width - 1.0, y + 0.6)
-    channel["vdd"] = box("met2", 1.0, channel_y + 8.6, width - 1.0, channel_y + 9.8)
+    y = channel_y
+    for net, line_width in (("vb1", 0.4), ("vb2", 0.4), ("vbsink", 0.4), ("en_b", 0.4), ("bypass", 0.4),
+                            ("vdd", 1.2), ("bypass_b", 0.4)):
+        channel[net] = box("met2", 1.0, y, width - 1.0, y + line_width)
+        y += line_width + 1.0
 
     def up(x1, x2, y, net):
-        """A met3 line from y up to a channel line, with cuts onto it."""
+        """A met3 line from y up to a channel line, with cuts onto it. Signal lines are narrow,
+        for less load on the switch lines; vdd keeps the full width."""
         line = channel[net]
+        if net != "vdd":
+            middle = (x1 + x2) / 2
+            x1, x2 = middle - 0.2, middle + 0.2
         box("met3", x1, y, x2, line[3])
         cuts("via2", (x1 + 0.085, line[1] + 0.085, x2 - 0.085, line[3] - 0.085), 0.2, 0.2)
 
@@ -452,21 +477,27 @@ def main(out):
     stack((cfs["bottom"][0] + 3.0, ring[1], cfs["bottom"][2] - 3.0, ring[1] + 0.6), 1, 3)
 
     # BIAS SWITCHES
-    for device in (tg1_n, tg1_p, tg2_n, tg2_p):
+    switches = [(tg1_n, "vb1", "n"), (tg1_p, "vb1", "p"), (tg2_n, "vb2", "n"), (tg2_p, "vb2", "p"),
+                (bypass, "vbsink", "n")]
+    for device, bias, kind in switches:
         stack(device["combs"]["gate"], 2, 4)
         stack(device["combs"]["vb"], 2, 3)
-        switch, dummy = ("trise", "trise_b") if device in (tg1_n, tg2_n) else ("trise_b", "trise")
+        switch, dummy = ("bypass", "bypass_b") if kind == "n" else ("bypass_b", "bypass")
         up(device["top"][0], device["top"][2], device["top"][1], switch)
         up(device["bottom"][0], device["bottom"][2], device["bottom"][1], dummy)
-        bias = "vb1" if device in (tg1_n, tg1_p) else "vb2"
         up(device["combs"]["vb"][0], device["combs"]["vb"][2], device["combs"]["vb"][1], bias)
+    # sgate from the bypass switch down to the top plate of Cfs
+    comb = bypass["combs"]["gate"]
+    box("met4", comb[0], cfs["capm"][3] - 1.0, comb[2], comb[3])
     # gate1 on met4 from both gates and RB1 to the gate region
     box("met4", rb1[0][0], gate1_y, gate_region[2], gate1_y + 1.0)
     cuts("via3", (gate_region[0] + 0.1, gate1_y + 0.1, gate_region[2] - 0.1, gate1_y + 0.9), 0.2, 0.2)
     stack(pad(rb1[0]), 1, 4)
     box("met4", rb1[0][0], gate1_y, rb1[0][2], rb1[0][3])
-    stack(pad(rb1[1]), 1, 3)
-    up(rb1[1][0], rb1[1][2], rb1[1][1], "vb1")
+    # vb1 is the lowest channel line, so RB1 reaches it on met2, clear of the header's vdd line
+    head = pad(rb1[1])
+    stack(head, 1, 2)
+    box("met2", head[0], head[1], head[2], channel["vb1"][3])
     # gate2 on met4 from both gates down to Cc2's top plate, RB2 on met2
     for device in (tg2_n, tg2_p):
         comb = device["combs"]["gate"]
