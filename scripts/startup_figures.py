@@ -26,6 +26,8 @@ HEADER_ON = 0.1       # en_b below this fraction of the supply turns the headers
 GATES = (("gate1", "v(xcore.gate1)", "v(vb1)"), ("gate2", "v(xcore.gate2)", "v(vb2)"),
          ("sink", "v(xcore.xbuf.sgate)", "v(vbsink)"))
 LINES = (("vb1", "v(vb1)"), ("vb2", "v(vb2)"), ("vbsink", "v(vbsink)"))
+# the extracted core is flat, so its inner nets come back as xcore.xbuf_sgate
+FLAT_NAMES = {"v(xcore.xbuf_sgate)": "v(xcore.xbuf.sgate)"}
 
 
 class FigureError(Exception):
@@ -33,7 +35,10 @@ class FigureError(Exception):
 
 
 def read_waves(path):
-    _, data = bench_io.read_table(path, FigureError, COLUMNS)
+    header, data = bench_io.read_table(path, FigureError)
+    header = [FLAT_NAMES.get(name, name) for name in header]
+    if header != list(COLUMNS):
+        raise FigureError(f"{path}: columns {' '.join(header)}, expected {' '.join(COLUMNS)}")
     data = bench_io.merge_time_stamps(data, path, FigureError)
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 

@@ -232,6 +232,25 @@ def test_prints_figures(tmp_path):
     assert float(printed["gate2_err_mv"]) == pytest.approx(5.0, abs=0.02)
 
 
+def test_reads_the_flat_sink_gate_of_the_extracted_core(tmp_path):
+    path = write_waves(tmp_path, startup_waves())
+    text = path.read_text().replace("v(xcore.xbuf.sgate)", "v(xcore.xbuf_sgate)", 1)
+    path.write_text(text)
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["gate2_err_mv"]) == pytest.approx(5.0, abs=0.02)
+
+
+def test_unknown_column_fails(tmp_path):
+    path = write_waves(tmp_path, startup_waves())
+    text = path.read_text().replace("v(xcore.xbuf.sgate)", "v(xcore.xbuf_ftop)", 1)
+    path.write_text(text)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "columns" in done.stderr
+
+
 def test_missing_input_fails(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode != 0
