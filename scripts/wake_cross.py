@@ -20,6 +20,8 @@ ENDS_C = (-40.0, 105.0)
 CAL_SLOTS = 5        # four trials, a fifth for code 0, and cal_done inside the last
 RUN_SLOTS = 4
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b", re.MULTILINE)
+SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE_LINE = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?\s*$", re.IGNORECASE)
 
 
 def other_end(temp):
@@ -35,13 +37,35 @@ def other_end(temp):
     raise MeasureError(f"{value:g} C is not an end of the temperature range")
 
 
-def compose(template, header, netlist, params, temp=None):
+def subcircuits(text):
+    return {name.lower() for name in SUBCKT_LINE.findall(text)}
+
+
+def drop_given(body, given):
+    """The body without each .include whose subcircuits the netlist already holds. signoff drops
+    a deck's own copies of the listed cells in the same way, so that a drawn cell keeps its
+    extracted view."""
+    kept = []
+    for line in body.splitlines():
+        match = INCLUDE_LINE.match(line)
+        if match and given:
+            try:
+                names = subcircuits(pathlib.Path(match.group(1)).read_text())
+            except OSError:
+                names = set()
+            if names and names <= given:
+                continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def compose(template, header, netlist, params, temp=None, given=frozenset()):
     """A deck from a bench's text: its title, the corner's header, an optional .temp, the cells,
-    and its body with $ROOT filled in and each named .param set."""
+    and its body with $ROOT filled in, each named .param set and the cells in given left out."""
     lines = pathlib.Path(template).read_text().splitlines()
     if not lines:
         raise MeasureError(f"{template} is empty")
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    body = drop_given("\n".join(lines[1:]).replace("$ROOT", str(ROOT)), given)
     for name, value in params.items():
         body, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", body,
                               flags=re.MULTILINE)
@@ -101,11 +125,15 @@ def main():
         print(f"wake_cross: signoff's environment is incomplete ({error})", file=sys.stderr)
         return 1
     try:
+        try:
+            given = subcircuits(pathlib.Path(netlist).read_text())
+        except OSError as error:
+            raise MeasureError(f"cannot read {netlist}: {error}") from None
         temp_run = other_end(temp_cal)
-        simulate(folder, "cal.sp", compose(CAL_DECK, header, netlist, {"slots": CAL_SLOTS}))
+        simulate(folder, "cal.sp", compose(CAL_DECK, header, netlist, {"slots": CAL_SLOTS}, given=given))
         cal_params = read_params(folder / "params.txt")
         code, cal_fail = calibrated_code(read_table(folder / "wake.txt"), cal_params["vdig"])
-        simulate(folder, "run.sp", compose(RUN_DECK, header, netlist, {"code": code}, temp_run))
+        simulate(folder, "run.sp", compose(RUN_DECK, header, netlist, {"code": code}, temp_run, given))
         figures = operating_figures(read_table(folder / "run.txt"), read_params(folder / "params.txt"))
     except MeasureError as error:
         print(f"wake_cross: {error}", file=sys.stderr)

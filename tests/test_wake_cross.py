@@ -64,6 +64,30 @@ def test_compose_fails_on_an_empty_bench(tmp_path):
         wc.compose(path, "h", "c", {})
 
 
+def test_compose_drops_the_include_of_a_cell_that_the_netlist_gives(tmp_path):
+    (tmp_path / "core.sp").write_text(".subckt core a b\nr1 a b 1\n.ends core\n")
+    (tmp_path / "afe.sp").write_text(".subckt afe a b\nxcore a b core\n.ends afe\n")
+    body = f".include {tmp_path}/core.sp\n.include {tmp_path}/afe.sp\n.param code=8\n.end\n"
+    lines = wc.compose(template(tmp_path, body), "h", "c", {"code": 3}, given={"core"}).splitlines()
+    assert f".include {tmp_path}/core.sp" not in lines
+    assert f".include {tmp_path}/afe.sp" in lines
+    assert ".param code=3" in lines
+
+
+def test_compose_keeps_an_include_that_the_netlist_gives_only_in_part(tmp_path):
+    (tmp_path / "core.sp").write_text(".subckt core a b\n.ends core\n.SUBCKT lna a b\n.ends lna\n")
+    body = f".include {tmp_path}/core.sp\n.param code=8\n"
+    lines = wc.compose(template(tmp_path, body), "h", "c", {"code": 3}, given={"core"}).splitlines()
+    assert f".include {tmp_path}/core.sp" in lines
+    lines = wc.compose(template(tmp_path, body), "h", "c", {"code": 3}, given={"core", "lna"}).splitlines()
+    assert f".include {tmp_path}/core.sp" not in lines
+
+
+def test_subcircuits_of_a_netlist():
+    text = "* cells\n.subckt core pad out\n.ends core\n  .SUBCKT Bias a b\n.ends\nxsubckt a b c\n"
+    assert wc.subcircuits(text) == {"core", "bias"}
+
+
 # CODE FROM THE CALIBRATION RUN
 def calibration_table(bits, fail=0, done=True):
     time = np.linspace(0, 2.5e-6, 2501)
