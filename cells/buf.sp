@@ -13,7 +13,7 @@ xhdr ftop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.
 * The vbsink diode and its source are mirrored 24 times into the output, and Rf and Cf2
 * filter their noise above 64 MHz. Rf is shorted while bypass is high, so the filter charges
 * from the boosted vbsink line and not through Rf from the 100 uA branch.
-xrfs vbsink sgate vss sky130_fd_pr__res_high_po w=1.41 l=16
+xrfs vbsink sgate vss sky130_fd_pr__res_high_po_1p41 l=16
 xcfs sgate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * The switch is low-Vt, because vbsink is 0.85 V at ss, -40 C, 1.71 V, where a standard NMOS is
 * nearly off. At 8 um it is about 400 ohm, short against Rf. A half-size dummy takes back its

@@ -18,8 +18,8 @@ xcf gate drain sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * RL only moves the drain down and slows its settling at ss_cold, for no gain. Two long units in
 * parallel rather than one short one: the contact head's mismatch (6.3% over sqrt(w)) then weighs
 * far less, where a single unit's 1% sigma would be 5 mV at the drain against the replica.
-xrl1 drain rtop vss sky130_fd_pr__res_high_po w=5.73 l=3.3
-xrl2 drain rtop vss sky130_fd_pr__res_high_po w=5.73 l=3.3
+xrl1 drain rtop vss sky130_fd_pr__res_high_po_5p73 l=3.3
+xrl2 drain rtop vss sky130_fd_pr__res_high_po_5p73 l=3.3
 * header Ron 8 ohm, 6% of RL
 xhdr rtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.15 nf=84 ad=60.9 as=62.35 pd=444.4 ps=454.9
 .ends lna
