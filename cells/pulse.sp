@@ -76,6 +76,9 @@ xtbn trise_b trise_bm vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45
 xtbp trise_b trise_bm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * BYPASS AND BYPASS_B
+* When bypass falls, bypass_b rises through the NAND's series pull-down and the pass gate, the
+* slower path, so the true output's pull-down is the weaker one (2.5 against 4 um). With equal
+* stages bypass_b rose 46 ps after bypass fell at ss_hot on the extracted core's lines.
 xsai bypass_m bypass_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsap bypass_m bypass_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xspn bypass_in vdd bypass_bm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -84,7 +87,7 @@ xsx1n bypass_m bypass_bm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 a
 xsx1p bypass_m bypass_bm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsx2n bypass_bm bypass_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsx2p bypass_bm bypass_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xson bypass bypass_m vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xson bypass bypass_m vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xsop bypass bypass_m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xsbn bypass_b bypass_bm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsbp bypass_b bypass_bm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -151,6 +151,34 @@ corner.
   Fix of the figure: the lowest single-level intercept over -40, -35 and -30 dBm and both
   sidebands, with the slopes reported, so the figure cannot be optimistic.
 
+## Core layout and extraction
+
+These notes come from drawing the core and simulating its extracted netlist in every bench.
+
+- **The drawn core failed LVS on its wire-load capacitors.** The estimated wire loads in lna and buf
+  are ideal capacitors, which the match refuses, and the MIM capacitors' plates are compared in
+  order. Fix: the wire loads are dropped from the drawn cells, since the extraction gives the
+  wiring, and Cf and Cc2 are written with their top plates on the gate side, as drawn, so the
+  bottom plates' capacitance to the substrate sits on the drain.
+- **The startup figures and wake_cross lost the sink gate and the core's extracted view.** The
+  extracted core is flat, so the sink gate comes back as xcore.xbuf_sgate, and wake_cross included
+  the schematic core after signoff's netlist. Fix: the startup script maps the flat name, and
+  wake_cross leaves out the bench's include of a cell that the netlist already gives.
+- **replica_delta of 32 mV at ss_cold with the extracted core (88 mV at ff_hot).** The extraction
+  gives M1 and the header as 5 um fingers, and the kit's corner shift of the threshold depends on
+  an instance's own width, so a 5 um finger moves about 12% further than a 200 um device written
+  with nf = 40. The extracted drain sat 12 mV above the schematic one at ss_cold and 10 mV below at
+  ff_hot, and the replica, still written with nf, did not follow. Fix: the replica's M1 and header
+  are written as fingers (w = 5 um with mult and m), 42.9 to 78.4 mV over the five corners and
+  8.2 mV sigma in 30 samples at tt against the extracted core.
+- **switch_skew of 56 ps at ss_hot on the extracted core.** The bypass lines carry 37 to 41 fF of
+  wiring in the core, and bypass_b's rising edge comes through the NAND's series pull-down and the
+  pass gate. A run with a 5 ps step gave 46 ps where the bench, at its 100 ps step limit, read
+  52 ps, so the bench reads an edge to about 10 ps. Squaring the hold inverter's edge with two more
+  inverters moved it by only 4 ps and was not kept. Fix: the bypass output's pull-down at 2.5 um
+  instead of 4 um: 12 and 14 ps at ss_hot and -6 and -11 ps at ff_cold with a 5 ps step, and
+  17.3 ps (ss_hot) and 15.8 ps (ff_cold) as the startup bench reads them.
+
 ## Open
 
 - **Calibration at 105 C used at -40 C (wake_cross).** Calibrating at ss, 105 C finds code 3, and
