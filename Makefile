@@ -73,9 +73,10 @@ wake-strong: rtl
 # CROSSINGS, RECORDED IN DOC/CROSSINGS.MD
 # each block's shortest bench at the corners of char/crossings.toml, outside CI
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
+CORES ?= 8
 crossings: rtl layout
 	signoff sim char/crossings.toml ac noise stab startup pulse comp replica \
-	  --corner $(CROSSING_CORNERS) --samples 0 --out $(BUILD)/crossings
+	  --corner $(CROSSING_CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

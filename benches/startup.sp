@@ -58,8 +58,9 @@ cw_bypassb bypass_b 0 8f
 * The core and the replica are the real loads on vb1, vb2, vbsink, en_b and the switch lines.
 * The RF pad sees the 50 ohm source through the Lg model, and the output the mixer-input model.
 xcore pad rf_out drain vb1 vb2 vbsink en_b bypass bypass_b vdd 0 core
-llg pad_src pad 9.5n
-rlg pad_src 0 14.6
+rsrc src_out 0 50
+llg lg_mid pad 8.9n
+rlg src_out lg_mid 13.65   $ Lg and its Q of 10 at 2.44 GHz, as in the afe
 cmix rf_out 0 200f
 rmix rf_out 0 5k
 xreplica vb1 rep_en_b rep_out vdd 0 replica
