@@ -23,8 +23,8 @@ part stands in ``signoff/pending``.
      - The replica reads high by delta (load units 10% shorter than the scaled RL). The guard
        is a width ratio of 1.8. A found code of 15 fails the code_range row.
      - ``wake`` at every corner and in the 10-sample mismatch run (rows code_range, settle,
-       settle_mismatch). The fault ``replica_reads_low`` draws the replica's M1 copy twice too
-       wide, and must fail code_range.
+       settle_mismatch); ``replica`` bench (row replica_delta). The fault ``replica_reads_low``
+       draws one of the replica's shunt units ten times too long, and must fail replica_delta.
    * - R2
      - Four SAR trials return a failing code (L = 9 gives 8), and "none passes" wraps to 0.
      - high
@@ -104,10 +104,10 @@ part stands in ``signoff/pending``.
      - Gv, S11 and NF are held only on the schematic afe, so a layout that moves S11 at ss_hot
        would still pass.
      - high
-     - Once the core is drawn, the ac and noise benches run with the extracted core inside the
-       afe at all five corners.
-     - Until the core is drawn, the rows gv, s11 and nf are judged on the schematic afe at all
-       five corners (``ac``, ``noise``).
+     - The core is drawn, and every bench runs with the extracted core inside the afe at all
+       five corners. Lg was set once from the extracted core at tt and frozen at 8.9 nH.
+     - Rows gv, s11, nf and iip3 on the extracted core at all five corners (``ac``, ``noise``,
+       ``iip3``); ``signoff/core.toml`` holds DRC, LVS and the extraction of the core.
    * - S3
      - A boost that adds current into the vb1 and vb2 diodes for the whole pulse drives the
        gates about 100 mV past their final bias, and calibration accepts the overshoot.
@@ -156,7 +156,8 @@ part stands in ``signoff/pending``.
      - medium
      - Balanced outputs for trise and bypass; the startup bench runs the DAC and the pulse
        generator, so the switches see the real edges.
-     - Row ``switch_skew`` (at most 50 ps) at every corner; ``boost_gate1_error``,
+     - Row ``switch_skew`` (at most 50 ps, on the extracted core's lines) at every corner;
+       ``boost_gate1_error``,
        ``boost_gate2_error`` and ``sink_gate_error`` with the real edges.
    * - C7
      - The IIP3 at ff_cold was read from an IM3 slope of 2.4, outside the 3:1 region.
