@@ -9,14 +9,14 @@ and a StrongARM comparator tell a small SAR whether the drain has settled 15 ns 
 starts.
 
 ```
-          Lg model (Q=10)  +------------------ core ------------------------+
+          Lg (off chip, Q=10)  +------------------ core ------------------------+
  rf_in --[Lg]--pad--Cin--+--| lna: M1, RL, Cf, PMOS header |--drain--Cc2--+--| buf: gated SF |-- rf_out --> mixer
                          |  +-------------------------------+              |  +----------------+   (200 fF || 5 kohm)
-                       RB1 || TG1 <-- trise                            RB2 || TG2 <-- trise     (bias_sw)
-                         vb1 (+ boost during trise)                       vb2 (+ boost)
-  bias: constant-gm reference, gated, one-shot kick --- vb1, vb2, vbsink, vbrep
-  dac (own temperature-flat reference) --> pulse --> trise, trise_b
-  replica (reads high by delta) --RC--> comp (StrongARM + latch) <--RC-- drain
+                       RB1 || TG1 <-- bypass                           RB2 || TG2 <-- bypass    (bias_sw)
+                         vb1 (+ boost during trise)                       vb2 (+ boost), vbsink (+ boost)
+  bias: constant-gm reference, gated, one-shot kick --- vb1, vb2, vbsink
+  dac --> pulse --> trise, trise_b (boost), bypass, bypass_b (switches, a hold longer than trise)
+  replica (1:1, reads high by delta) --RC--> comp (StrongARM + latch) <--RC-- drain
   cal_sar (clock gated by dlclkp): clk, rst_n, sw, pass --> sw_en, rep_en, strobe, code[3:0], guard, cal_done, cal_fail
 ```
 
@@ -80,6 +80,8 @@ CI runs `bash .ci/run`, which installs what it uses and then runs `make test`.
 - ngspice 45 with d_cosim and the Icarus shim (ivlng), Icarus Verilog, Yosys.
 - The SKY130 PDK under `PDK_ROOT` (sky130_fd_pr devices, sky130_fd_sc_hd cells and Liberty).
 - Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`).
+- KLayout's Python module (`PYTHON_EXE`) for the core layout script; `signoff` runs the kit's
+  KLayout and Magic DRC, Magic's extraction and netgen's LVS on it.
 
 ## Layout of the project
 
@@ -89,7 +91,8 @@ CI runs `bash .ci/run`, which installs what it uses and then runs `make test`.
 | `benches/` | ngspice decks, one a bench of `signoff/komgatelna.toml` |
 | `rtl/`, `tb/` | calibration logic, its d_cosim wrapper and its self-checking bench |
 | `scripts/` | measurement code (numpy, scipy) and the gm/ID plot |
-| `char/` | the gm/ID characterisation deck (`make gmid`) |
+| `char/` | the gm/ID characterisation deck (`make gmid`) and the crossing corners (`make crossings`) |
+| `layout/` | `core.py`, the klayout.db script that draws the core (`make layout`), and `render.py` for its plot |
 | `tests/` | unit tests, `cases/` (inputs written here), `fixtures/`, `faults/` |
 | `signoff/` | configuration, the copy of the locked limits, `pending` |
-| `doc/` | design review table, failure notes, and `gmid.png` (gm/ID curves of nfet_01v8, written by `make gmid`) |
+| `doc/` | design review table, failure notes, the crossing corners (`crossings.md`), `core.png` (the core layout, written by `make layout-plot`) and `gmid.png` (gm/ID curves of nfet_01v8, written by `make gmid`) |
