@@ -61,15 +61,17 @@ xd8 nbias nbias ndio vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xd9 nbias nbias ndio vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GUARD
-* six more diode units take 3/8 of the reference, so every branch drops to about 5/8 and
-* the width grows by about 1.5
+* Five more diode units take a third of the current, so every branch drops to 2/3 and a long
+* pulse grows by 1.5. A short one grows by more (code 8: 1.7 at ss, 1.8 to 2.0 at ff and tt),
+* because with the guard on the reference's start-up overshoot is a smaller part of the width.
+* Six units put the code found at 105 C past the window at -40 C at ss (20.1 ns), four units
+* short of it at ff (slot 1 40 ns).
 xgsw ngd guard vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.32 as=2.9 pd=21.16 ps=26.45
 xg0 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg1 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg2 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg3 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg4 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg5 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIAS LINE KICK
 * The en edge lifts nbias close to its final value ahead of the reference. The guard lowers the
