@@ -1,52 +1,17 @@
 .subckt dac en en_b code0 code1 code2 code3 guard starve vdd vss
-* Every PMOS has L of 0.2 or more, because at 0.15 an off device leaks about 90 nA/um at ff, 105 C.
+* Every PMOS has L = 0.2, because at 0.15 an off device leaks about 90 nA/um at ff, 105 C.
 
 * REFERENCE
-* A half-size copy of the bias block's constant-gm reference: the same devices at the same
-* densities, with Rs doubled. The unit current follows the current that charges the gates
-* (about 1.6 times higher at 105 C than at -40 C), so a code stands for a boost charge rather
-* than a time. A copy keeps the DAC's ports, which the pulse bench drives without the bias block.
+* The unit current is (vdd - Vgs)/R with the diode near its zero-TC point (Vov about 0.3 V),
+* so it moves under 2% from -40 to 105 C at every process corner. A constant-gm reference
+* would rise 1.6 to 2.1 times over the same range. The pulse threshold follows the same
+* vdd - Vgs, which leaves the width with the resistor's own +0.05%/K.
+
 * The header takes a local inverter of en, because en_b falls a stage later than the kick.
 xienn enl_b en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xienp enl_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xhdr ntop enl_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmp1 rn rp ntop vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmp2 rp rp ntop vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmn1 rn rn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmn2 rp rn rrs vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xrs1 rrs rrm vss sky130_fd_pr__res_high_po w=1.41 l=5
-xrs2 rrm vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-* about 40 uA at tt into the ten diode units
-xmpo nbias rp ntop vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-
-* REFERENCE START-UP
-* kshot is high for about 0.7 ns after en rises and pulls rp down and rn up, as the bias
-* block's kick does. kick stays high while rn is low, which covers a slow supply ramp; xsu2
-* must pull it fully low, or xsu3 leaks between rn and rp and holds the loop low.
-xdl1p endb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdl1n endb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdlc endb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xdl2p end endb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdl2n end endb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xnr1 nor1 enl_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnr2 kshot end nor1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnr3 kshot enl_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xnr4 kshot end vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xk1 rp kshot vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk3 ntop kshot rn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsu1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu2 kick rn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsu3 rp kick ksrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsu4 ksrc en rn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* REFERENCE OFF STATE
-* ntop is held at vdd between slots: left floating, it was pushed to 2.05 V by the header's
-* gate edge after a slot and sat at 1.5 V after power-up, and slot 4 ran 2.4% short of slot 1.
-xroff0 ntop en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xroff1 rp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xroff3 rn enl_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* DIODE UNITS
+xhdr ntop enl_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrref ntop nbias vss sky130_fd_pr__res_high_po w=0.69 l=22   $ 11 kohm, 84 uA into ten units
 * the diode units get the same source switch as the branches
 xsd ndio vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.9 as=2.9 pd=21.45 ps=21.45
 xd0 nbias nbias ndio vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,21 +26,20 @@ xd8 nbias nbias ndio vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xd9 nbias nbias ndio vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GUARD
-* Five more diode units take a third of the current, so every branch drops to 2/3 and a long
-* pulse grows by 1.5. A short one grows by more (code 8: 1.7 at ss, 1.8 to 2.0 at ff and tt),
-* because with the guard on the reference's start-up overshoot is a smaller part of the width.
-* Six units put the code found at 105 C past the window at -40 C at ss (20.1 ns), four units
-* short of it at ff (slot 1 40 ns).
+* six more diode units take 3/8 of the reference, so every branch drops to about 5/8 and
+* the width grows by about 1.5
 xgsw ngd guard vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.32 as=2.9 pd=21.16 ps=26.45
 xg0 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg1 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg2 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg3 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg4 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg5 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* BIAS LINE KICK
-* The en edge lifts nbias close to its final value ahead of the reference. The guard lowers the
-* final nbias by 40 mV, so the trim part of the kick is switched off with it.
+* START-UP KICK
+* The en edge lifts nbias close to its final value, so the unit current settles in about 1 ns
+* instead of 3 ns through the reference resistor. The guard lowers the final nbias by 40 mV,
+* so the trim part of the kick is switched off with it to keep the ratio at low codes.
 xkick en nbias sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 xkickt en kick_trim sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 xkicksw kick_trim guard_b nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -100,17 +64,14 @@ xi2p sel2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=
 xi3n sel3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi3p sel3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* MINIMUM BRANCH, TWO UNITS
-* Two units keep code 15 under 40 ns at ss, -40 C, where the unit current is lowest, and put
-* the calibrated codes near mid range at every corner. Every unit is 1/0.5 at 4 uA (tt). Its
-* current sigma is about 5%, which keeps the step from code 7 to code 8 (one unit) beyond
-* 5 sigma. The switches sit under the units, so starve sees the same drains at every code,
-* and are scaled with the branch to degenerate each unit alike. An idle branch has its sources
-* pulled to vdd: left floating, they charge from starve at every start by an amount that
-* depends on the previous slot.
-xsm nmin vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MINIMUM BRANCH, ONE UNIT
+* Every unit is 1/0.5 at 8.4 uA. Its current sigma is about 5%, which keeps the step from
+* code 7 to code 8 (one unit) beyond 5 sigma. The switches sit under the units, so starve sees
+* the same drains at every code, and are scaled with the branch to degenerate each unit alike.
+* An idle branch has its sources pulled to vdd: left floating, they charge from starve at
+* every start by an amount that depends on the previous slot.
+xsm nmin vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xum0 starve nbias nmin vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xum1 starve nbias nmin vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIT 0, ONE UNIT
 xs0 n0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -145,6 +106,5 @@ xu37 starve nbias n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 
 * WIRE LOADS
 cwbias nbias vss 5f   $ bias line along the unit row
-cwrp rp vss 3f
 cwstarve starve vss 3f
 .ends dac

@@ -153,15 +153,35 @@ corner.
 
 ## Open
 
-- **Calibration at 105 C used at -40 C (wake_cross).** Calibrating at ss, 105 C finds code 3, and
-  that code at -40 C settles only after 111 ns with the least gain at -7 dB (ff: code 1, 123 ns).
-  The reverse direction meets 20 ns (17.6 ns at ss, 11.5 ns at ff). The width needed at -40 C is
-  about three times the width needed at 105 C (ss: codes 12 and 3, guarded 10.3 and 3.4 ns), because
-  the constant-gm branches that charge the gates carry less current when cold and vb1 sits higher,
-  while the DAC's own reference keeps the width flat over temperature. Attempt 1 is the design as
-  built. The direction of a fix is a code that stands for a boost charge rather than a time, with
-  the starve current taken from the bias reference, so that the width stretches when the boost
-  current falls. Not tried yet.
+- **Calibration at 105 C used at -40 C (wake_cross).** With the DAC's own temperature-flat
+  reference (attempt 1, the design as built), calibrating at ss, 105 C finds code 4, and that code
+  at -40 C settles after 117 ns with the least gain at -7.5 dB (ff: code 3, 122 ns; extracted core).
+  The reverse direction meets 20 ns. A width found hot is about 2.7 times too short cold: the
+  constant-gm branches carry half the current at -40 C (the vb1 branch 39 against 73 uA at ss), and
+  the boost gate vpb starts late there, because its kick lands 0.2 V short of a higher PMOS
+  threshold. The window at -40 C is narrow, about 8 to 12 ns of guarded pulse at ss, and slot 1
+  after power-up needs about 10% more than later slots (ss, code 10: 75 ns against 14.8 ns).
+  Attempt 2 took the unit current from a half-size copy of the bias's constant-gm reference (the
+  same devices and densities, Rs doubled, the same one-shot kick and static start-up) into the same
+  diode units, with a minimum branch of two units so that code 15 stays under 40 ns at ss, -40 C.
+  The unit current rises 1.6 times from -40 to 105 C at ss and ff, and the copy overshoots for about
+  2 ns after en, by 2.9 to 5.8 times its final current, which stretches the ratio further at ss.
+  Codes found: 9 at ss_hot, 7 at ff_hot, 9 at ss_cold, ff_cold and tt. wake_cross gave 20.08 ns at
+  ss_hot (missed: 12.1 ns of guarded pulse at -40 C), 10.66 ns at ff_hot, 13.1 ns at ss_cold and
+  9.4 ns at ff_cold. At ss_hot the first trial (code 8, 2.47 ns) fails only because it is slot 1,
+  which moves the code up by one. Attempt 3 added a guard of five diode units instead of six (six
+  gave 1.8 to 2.2 at code 8, because with the guard on the overshoot is a smaller part of the
+  width). wake_cross then met 20 ns at all four corners: 19.67 ns at ss_hot, 10.25 ns at ff_hot,
+  12.70 ns at ss_cold and 9.43 ns at ff_cold. The wake rows held at the five corners (19.67 ns at
+  ss_cold, 3.80 mW and 0.84 uA at tt), and so did the pulse rows (slot drift -0.6 to -1.5%). The
+  startup bench failed at ss_cold, though: its slot 6 runs code 11, which at -40 C is now a 9.6 ns
+  pulse, so bypass is still high at the 15 ns strobe. A code that follows the boost current no
+  longer gives one width at every corner, and code 11 at ss_cold can only stay short enough if the
+  top of the DAC is flattened (a minimum branch of about eight units) or the bench picks its strobe
+  code per corner. The design is back as built. Two more ideas were screened with the pulse bench
+  and dropped. A PMOS threshold at the boost sources' density, whose swing follows vpb's, made the
+  ratio far too strong at ss (16.2 against 5.4 ns of guarded pulse at code 8). A copy of the vq and
+  vpm mirror chain rang at start-up.
 - **gate1 at the strobe in mismatch.** In 10 samples of the startup bench at tt, gate1's error at
   the strobe is -2.09 to +0.82 mV (sigma 0.97 mV) against the row's 1.5 mV. The 70 uA vb1 branch has
   a time constant of about 2.6 ns, so a 4.6 ns hold leaves about a sixth of the boost copies'
