@@ -98,8 +98,11 @@ part stands in ``signoff/pending``.
      - The DAC has its own reference whose current keeps the width nearly flat over
        temperature.
      - Scratch runs of the ``pulse`` bench at -40, 27 and 105 C: -2.6% to +4.3% at a fixed code.
-       The wake runs that operate at the other end of the temperature range are not built yet
-       (``wake-cross-temperature`` in ``signoff/pending``).
+       ``wake_cross`` (row settle_cross) calibrates at one end of -40 to 105 C and operates at
+       the other, at ss and ff. Cold to hot meets 20 ns. Hot to cold fails, because the gates
+       need about 2.7 times the width when cold; it is pending after three recorded attempts,
+       one of which (a DAC current that follows the boost current) met the row but lengthened
+       the pulses past the startup bench's strobe at ss_cold.
    * - S2
      - Gv, S11 and NF are held only on the schematic afe, so a layout that moves S11 at ss_hot
        would still pass.

@@ -27,32 +27,58 @@ cover them) and `failures.md` (what failed on the way, and the fix).
 
 ## Results
 
-All figures below are from the schematic (transistor netlists with junction areas and estimated
-wire loads), from `signoff run signoff/komgatelna.toml`, at the typical corner (tt, 1.8 V, 27 C)
-and, in the last column, over the five corners of the locked limits. Nothing is extracted yet, and
-the Verilog-A model is not built. Every unmet row and every part not built is in `signoff/pending`.
+The figures below come from the CI run of commit 38a298b (`bash .ci/run` on a clean clone, which
+runs `signoff run signoff/komgatelna.toml`), at the typical corner (tt, 1.8 V, 27 C) and over the
+five corners of the locked limits. The core (LNA, buffer and bias switches) is simulated from its
+extracted layout in every bench; the other blocks are schematics (transistor netlists with
+junction areas and estimated wire loads). The Verilog-A model is not built yet. Every unmet row
+and every part not built is in `signoff/pending`.
 
 | Figure | Limit | tt | Five corners | Bench |
 |---|---|---|---|---|
-| Gv at 2.44 GHz | at least 10 dB | 13.8 dB | 12.7 to 15.4 dB | `ac` |
-| S11, 2.405 to 2.48 GHz | at most -7 dB | -20.2 dB | worst -10.0 dB (ff_hot) | `ac` |
-| NF, 2.405 to 2.48 GHz | at most 5 dB | 3.3 dB | worst 4.5 dB (ss_hot) | `noise` |
-| IIP3, 2.42 and 2.46 GHz | at least -12 dBm | -4.3 dBm | no figure at ff_cold (pending) | `iip3` |
-| Stability, least mu | at least 1 | 1.45 | least 1.38 (ss_cold) | `stab` |
-| Reference start-up | at most 10 ns | 3.5 ns | at most 4.3 ns | `startup` |
-| Comparator offset sigma, 30 samples | at most 3 mV | 1.6 mV | tt only | `comp` |
-| Calibrated code | 1 to 14 | 10 | 7 to 13 | `wake` |
-| Wake-up after calibration | at most 20 ns | 16.4 ns | 13.9 to 54.1 ns, missed at ss_cold and ff_hot | `wake` |
-| Wake-up, 10 mismatch samples | at most 20 ns | 15.6 to 63.9 ns | tt only, 9 samples miss | `wake` |
-| Wake-up at mid code before calibration | reported | 123 ns | 86 to 127 ns | `wake` |
-| Least gain, 20 to 150 ns of the slot | at least 10 dB | 13.5 dB | at least 12.0 dB | `wake` |
-| Average power, four slots | at most 4 mW | 3.10 mW | tt only | `wake` |
-| Supply current with Switch low | at most 10 uA | 0.78 uA | at most 5.0 uA (ff_hot) | `wake` |
+| Gv at 2.44 GHz | at least 10 dB | 14.19 dB | 13.15 (ss_cold) to 15.64 dB (ff_cold) | `ac` |
+| S11, 2.405 to 2.48 GHz | at most -7 dB | -15.50 dB | worst -9.78 dB (ff_hot) | `ac` |
+| NF, 2.405 to 2.48 GHz | at most 5 dB | 2.90 dB | worst 3.96 dB (ss_hot) | `noise` |
+| IIP3, 2.42 and 2.46 GHz | at least -12 dBm | -4.41 dBm | worst -9.26 dBm (ff_cold) | `iip3` |
+| Stability, least mu | at least 1 | 1.32 | least 1.24 (ss_cold) | `stab` |
+| Reference start-up | at most 10 ns | 3.76 ns | 3.03 (ff_cold) to 4.61 ns (ss_hot) | `startup` |
+| Comparator offset sigma, 30 samples | at most 3 mV | 1.64 mV | tt only | `comp` |
+| Calibrated code | 1 to 14 | 9 | 3 (ff_hot) to 12 (ss_cold) | `wake` |
+| Wake-up after calibration | at most 20 ns | 12.3 ns | 7.8 (ff_hot) to 19.3 ns (ss_cold) | `wake` |
+| Wake-up, 10 mismatch samples | at most 20 ns | 10.7 to 12.7 ns | tt only, codes 6 to 9 | `wake` |
+| Wake-up at mid code before calibration | reported | 87.7 ns | 7.4 to 120.9 ns | `wake` |
+| Least gain, 20 to 150 ns of the slot | at least 10 dB | 13.89 dB | at least 12.78 dB (ss_cold) | `wake` |
+| Average power, four slots | at most 4 mW | 3.80 mW | tt only | `wake` |
+| Supply current with Switch low | at most 10 uA | 0.83 uA | at most 6.43 uA (ff_hot) | `wake` |
+
+NF is an estimate from `.noise` with the amplifier on, since the circuit is gated and ngspice has
+no periodic noise analysis. The extracted netlist holds no resistance, so M1's gate resistance is
+not in the NF figure. From the drawn geometry (every finger contacted at both ends) it is 7.8 ohm
+at tt and 10.9 ohm at ss_hot, and a noise run of the extracted core at ss_hot with that resistance
+in series with the gate gave 4.33 to 4.43 dB across the band (made while drawing the core, not in
+CI). The IIP3 on the schematic core was -4.3 dBm at tt (the first circuit's `signoff run`); the
+extracted figure above is the lowest single-level intercept over -40, -35 and -30 dBm and both
+sidebands.
+
+Lg is an off-chip inductor with a Q of 10, frozen at 8.9 nH from an `ac` sweep of the extracted
+core at tt (8.6 to 9.2 nH, best in-band S11 -15.5 dB), made once while the core was drawn. The drawn
+core is 6961 um2 (`signoff run signoff/core.toml`, SIGNOFF PASS: DRC, LVS, extraction, the core
+area and a Cf fringe of 7.25 fF against its 15 fF bound).
+
+![Core layout](doc/core.png)
+
+Calibration across temperature (`wake_cross`, calibration at one end of -40 to 105 C and operation
+at the other) meets 20 ns from cold to hot (18.0 ns at ss, 11.5 ns at ff) and fails from hot to
+cold (117.2 ns at ss, 121.3 ns at ff), in the same CI run; it is pending with its three attempts in
+`doc/failures.md`. The strong-signal runs (`make wake-strong`, schematic core, before
+the layout) settled in 54.5 ns at tt and 70.5 ns at ss_cold when calibrating and operating at
+-20 dBm, and in 10.7 ns and 18.9 ns when calibrating at -20 dBm and operating at -40 dBm.
 
 The wake bench is the whole circuit: every analog block as transistors, the kit's interface cells
 and clock gate (sky130_fd_sc_hd, transistor netlists), and the logic through d_cosim. A -40 dBm
-tone at 2.44 GHz is applied in every on window. A wake run takes about 3.5 minutes on one core,
-and the whole `signoff run` about 18 minutes on 8 cores, faults included.
+tone at 2.44 GHz is applied in every on window. In this CI run, which shared the machine's 8 cores with two
+design jobs, the wake run at tt took 7.9 minutes on one core and the whole `signoff run` of
+`signoff/komgatelna.toml` CI_WALL minutes; `time bash .ci/run` gave CI_USER minutes of CPU (user) time.
 
 ## Use
 
@@ -71,6 +97,15 @@ make test
 ```
 
 CI runs `bash .ci/run`, which installs what it uses and then runs `make test`.
+
+Runs kept out of CI, with their results recorded here or in `doc/`:
+
+| Target | What it runs |
+|---|---|
+| `make layout` | draws the core into `build/layout/core.gds` (`layout-plot` also writes `doc/core.png`) |
+| `make wake-strong` | the wake bench at -20 dBm at tt and ss_cold, then calibration at -20 dBm and operation at -40 dBm |
+| `make crossings` | each block's shortest bench at four crossing corners (`doc/crossings.md`) |
+| `make gmid` | the gm/ID curves (`doc/gmid.png`) |
 
 ## Tools
 
