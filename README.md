@@ -77,8 +77,9 @@ the layout) settled in 54.5 ns at tt and 70.5 ns at ss_cold when calibrating and
 The wake bench is the whole circuit: every analog block as transistors, the kit's interface cells
 and clock gate (sky130_fd_sc_hd, transistor netlists), and the logic through d_cosim. A -40 dBm
 tone at 2.44 GHz is applied in every on window. In this CI run, which shared the machine's 8 cores with two
-design jobs, the wake run at tt took 7.9 minutes on one core and the whole `signoff run` of
-`signoff/komgatelna.toml` CI_WALL minutes; `time bash .ci/run` gave CI_USER minutes of CPU (user) time.
+design jobs, the wake run at tt took 7.9 minutes on one core and the whole `.ci/run` 48.6 minutes. `time bash .ci/run` gave 265.9 minutes
+of CPU (user) time there, against 152.5 minutes for an unloaded `make signoff` of the same benches
+before the last repairs; the limit of 180 minutes is to be checked again on an unloaded machine.
 
 ## Use
 
