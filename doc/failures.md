@@ -162,8 +162,50 @@ corner.
   built. The direction of a fix is a code that stands for a boost charge rather than a time, with
   the starve current taken from the bias reference, so that the width stretches when the boost
   current falls. Not tried yet.
-- **gate1 at the strobe in mismatch.** In 10 samples of the startup bench at tt, gate1's error at
-  the strobe is -2.09 to +0.82 mV (sigma 0.97 mV) against the row's 1.5 mV. The 70 uA vb1 branch has
-  a time constant of about 2.6 ns, so a 4.6 ns hold leaves about a sixth of the boost copies'
-  5.8 mV offset. A stronger branch removes it but makes calibration blind (see above). The
-  whole-circuit mismatch run settles in 10 of 10 samples.
+- **gate1 at the strobe in mismatch.** The row reads gate1 against vb1 at the strobe in slot 6 of
+  the startup bench (code 11, guard off), in 10 samples at tt. Figures are from the schematic
+  blocks with the extracted core. Before the attempts below this branch gave -2.49 to +0.87 mV
+  (4 outside, sigma 1.19 mV, -0.68 mV without mismatch). The error is the offset that the boost
+  leaves on vb1 and gate1 when trise falls, of which the 70 uA branch (gm 0.91 mS into about
+  2.5 pF, 2.7 ns) takes off about four fifths within the 4.7 ns hold. The whole-circuit mismatch
+  run settles in 10 of 10 samples.
+  - Where the spread comes from. One-slot decks (the bench's cells and seeds, power-up and one
+    slot at code 11), with mismatch left in one group of devices at a time, give these sigmas at
+    the strobe (1.30 mV with all of them): the main diode and source 0.84 mV, the vpm and vpb
+    mirror diodes with their NMOS mirrors 0.77 mV, the boost copies 0.38 mV, the pulse generator
+    0.26 mV and the core 0.15 mV. The main diode alone gives 0.87 mV: a single 5 um finger at
+    L = 0.15 um has about 6 mV of threshold sigma, and 6/7 of it sets the boost offset. Larger
+    boost copies can therefore take off at most 0.38 mV in quadrature, and with no boost mismatch
+    at all 4 of 10 samples were still outside.
+  - Limits of the other levers. At code 11 the bypass fell 2.69 ns before the strobe at ss_cold
+    and 2.98 ns at ss_hot, so a later hold has almost no room there. A 140 uA main branch of two
+    5 um fingers halves the time constant, but in a one-slot deck gate1 at the strobe was -10 mV
+    at code 3 and -2 mV at code 6 at tt (now -85 and -28 mV), so calibration would land near
+    code 3 at tt and lower at ff, blind as with 280 uA. The main vb1 source on vpb, beside its
+    boost copies, took the kick that all boost sources give vpb when trise falls (+37 mV), and
+    gate1 ended 4.6 mV low at the strobe.
+  - Attempt 2: a hold that is flatter over the corners, and a wider boost dummy. The hold switch
+    sits below Rh, so hold falls as an RC and not at a follower's current, (vdd - Vt) / Rh, which
+    was lowest at ss_cold. The first hold inverter trips near the NMOS threshold (2/0.5 against
+    0.42/0.5), two small inverters sharpen its edge, and Rh is 20 um long. The hold is 4.97 ns at
+    tt instead of 4.67 ns, and with it the bypass falls 2.68 ns before the strobe at ss_cold and
+    2.71 ns at ss_hot. The vb1 dummy at 9 um instead of 6 um moves gate1 at the strobe from -0.73 to
+    +0.15 mV at tt without mismatch. In mismatch at tt: -2.19 to +1.22 mV, 2 outside, sigma
+    1.15 mV. The pulse cell has four more devices, so the samples draw other values than before.
+  - Attempt 3: attempt 2 with the vb1 boost source on vpm beside the main source, so the mirror
+    diodes drop out of the boost offset, and the dummy at 15 um. In mismatch at tt: -1.65 to
+    +0.56 mV, 1 outside (sample 2), sigma 0.72 mV. The spread alone fits the row, but the nominal
+    came out at -0.34 mV where the one-slot deck gave +0.03 mV. The source's drain now kicks vpm
+    when trise falls, and gate2's error after the hold grew from -0.91 to -2.70 mV at tt, from
+    -1.91 to -3.31 mV at ss_cold and from -1.53 to -3.75 mV at ss_hot (row 6 mV). The sharper
+    hold edge moved the bypass falling-edge skew at ss_cold from 25 to 50 ps, so switch_skew
+    missed there (50.5 ps; ss_hot 53 ps, was 55 ps). In the wake bench the code is 9 at tt and 12
+    at ss_cold as before (settle 11.9 ns, was 12.7 ns, and 19.3 ns), but at ff_hot it fell from 3
+    to 1, the edge of code_range: the longer hold lets the main branch finish short trial pulses.
+  - Neither attempt is kept. Their common hold misses switch_skew at ss_cold, which the design as
+    it was met (50.4 ps with attempt 2's hold), and brings the code at ff_hot to the edge of its
+    range. The direction of a fix is the vb1 boost source on vpm, centred at tt, with a hold that
+    keeps the code at ff_hot clear of 1 and a bypass output stage tuned for the hold edge it gets.
+    Steering the vb1 boost source into a dummy diode while trise is low removes the vpm kick
+    (sigma 0.91 mV in one-slot decks), but it draws 420 uA whenever en is high, about 0.23 mW at
+    tt on top of 3.80 mW against the 4 mW row.
