@@ -5,6 +5,7 @@ VVP := $(BUILD)/rtl/cal_sar.vvp
 STAT := $(BUILD)/rtl/cal_sar_stat.json
 TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES ?= 8
 
 .PHONY: all rtl gmid layout layout-plot test unit signoff wake wake-strong crossings pending clean
 
@@ -64,16 +65,16 @@ wake: rtl
 # -20 dBm (EMF amplitude 63.2 mV) through calibration and operation, then calibration at
 # -20 dBm and operation at -40 dBm. A missed row is a recorded result here, so the second run
 # goes ahead after a miss in the first.
-wake-strong: rtl
+STRONG_OUT ?= $(BUILD)
+wake-strong: rtl layout
 	-signoff sim $(CONFIG) wake --corner tt,ss_cold --samples 0 --at emf=63.2m \
-	  --out $(BUILD)/wake-strong
+	  -j $(CORES) --out $(STRONG_OUT)/wake-strong
 	-signoff sim $(CONFIG) wake --corner tt,ss_cold --samples 0 --at emf_cal=63.2m \
-	  --out $(BUILD)/wake-strong-cal
+	  -j $(CORES) --out $(STRONG_OUT)/wake-strong-cal
 
 # CROSSINGS, RECORDED IN DOC/CROSSINGS.MD
 # each block's shortest bench at the corners of char/crossings.toml, outside CI
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
-CORES ?= 8
 crossings: rtl layout
 	signoff sim char/crossings.toml ac noise stab startup pulse comp replica \
 	  --corner $(CROSSING_CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/crossings
