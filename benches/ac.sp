@@ -45,5 +45,15 @@ let s11_max_db = vecmax(s11)
 
 echo "gv_db = $&gv_db"
 echo "s11_max_db = $&s11_max_db"
+
+* SWEEP FOR THE DATASHEET PLOTS
+ac lin 81 1.5e9 3.5e9
+let gv_sweep = db(v(rf_out))
+let zin_sweep = v(rf_in) / (-i(vrf))
+let s11_sweep = db((zin_sweep - 50) / (zin_sweep + 50))
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata ac_sweep.dat gv_sweep s11_sweep
 .endc
 .end

@@ -35,5 +35,14 @@ let source_psd = 4 * 1.380649e-23 * 290 * 50
 let nf = 10 * log10(1 + inoise_spectrum^2 / source_psd)
 let nf_max_db = vecmax(nf)
 echo "nf_max_db = $&nf_max_db"
+
+* SWEEP FOR THE DATASHEET PLOTS
+noise v(rf_out) vrf lin 41 1.5e9 3.5e9
+setplot noise3
+let nf_sweep = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata noise_sweep.dat nf_sweep
 .endc
 .end
