@@ -70,9 +70,12 @@ area and a Cf fringe of 7.25 fF against its 15 fF bound).
 Calibration across temperature (`wake_cross`, calibration at one end of -40 to 105 C and operation
 at the other) meets 20 ns from cold to hot (18.0 ns at ss, 11.5 ns at ff) and fails from hot to
 cold (117.2 ns at ss, 121.3 ns at ff), in the same CI run; it is pending with its three attempts in
-`doc/failures.md`. The strong-signal runs (`make wake-strong`, schematic core, before
-the layout) settled in 54.5 ns at tt and 70.5 ns at ss_cold when calibrating and operating at
--20 dBm, and in 10.7 ns and 18.9 ns when calibrating at -20 dBm and operating at -40 dBm.
+`doc/failures.md`. The strong-signal runs (`make wake-strong` on the extracted core,
+commit 8b57fac, whose circuit is that of 38a298b, not in CI) found code 9 at tt and code 12 at
+ss_cold. Calibrating and operating at -20 dBm, the output settled in 29.1 ns at tt and 66.8 ns at
+ss_cold (least gain 13.78 and 12.53 dB), which misses 20 ns. Calibrating at -20 dBm and operating
+at -40 dBm, it settled in 12.3 ns and 19.3 ns (least gain 13.88 and 12.77 dB), as at -40 dBm
+throughout.
 
 The wake bench is the whole circuit: every analog block as transistors, the kit's interface cells
 and clock gate (sky130_fd_sc_hd, transistor netlists), and the logic through d_cosim. A -40 dBm
