@@ -7,7 +7,8 @@ TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= 8
 
-.PHONY: all rtl gmid layout layout-plot test unit signoff wake wake-strong crossings pending clean
+.PHONY: all rtl gmid layout layout-plot test unit signoff wake wake-strong crossings datasheet \
+  pending clean
 
 all: rtl
 
@@ -78,6 +79,18 @@ CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
 crossings: rtl layout
 	signoff sim char/crossings.toml ac noise stab startup pulse comp replica \
 	  --corner $(CROSSING_CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/crossings
+
+# DATASHEET PLOTS
+# The sweeps at every corner and one wake run at tt, outside CI. The plots name the commit, and
+# say so when cells or benches differ from it.
+DATASHEET_RUNS ?= $(BUILD)/datasheet
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+datasheet: rtl layout
+	signoff sim $(CONFIG) ac noise --corner $(DATASHEET_CORNERS) --samples 0 -j $(CORES) \
+	  --out $(DATASHEET_RUNS)/sweeps
+	signoff sim $(CONFIG) wake --corner tt --samples 0 -j $(CORES) --out $(DATASHEET_RUNS)/wake
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS)/sweeps $(DATASHEET_RUNS)/wake \
+	  "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches || echo ', modified')"
 
 clean:
 	rm -rf $(BUILD)
