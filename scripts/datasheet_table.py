@@ -4,6 +4,7 @@
 import argparse
 import csv
 import json
+import math
 import pathlib
 import re
 import sys
@@ -74,6 +75,8 @@ def read_report(folder):
     for line in lines:
         try:
             value = float(line["value"])
+            if not math.isfinite(value):
+                raise ValueError(line["value"])
             values.setdefault(line["row"], {})[line["where"]] = value
         except (KeyError, TypeError, ValueError) as error:
             raise TableError(f"{folder}/spec/values.csv: garbled line {line}") from error

@@ -1,0 +1,2 @@
+* The cells of bench wake
+* core, extracted by Magic
