@@ -81,16 +81,19 @@ crossings: rtl layout
 	  --corner $(CROSSING_CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/crossings
 
 # DATASHEET PLOTS
-# The sweeps at every corner and one wake run at tt, outside CI. The plots name the commit, and
-# say so when cells or benches differ from it.
+# The sweeps at every corner and one wake run at tt, outside CI. Make expands the recipe before its
+# first line runs, so the plots name the commit at the start of the run, and say so when cells or
+# benches differ from it.
 DATASHEET_RUNS ?= $(BUILD)/datasheet
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+DATASHEET_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells \
+  benches || echo ', modified')
 datasheet: rtl layout
 	signoff sim $(CONFIG) ac noise --corner $(DATASHEET_CORNERS) --samples 0 -j $(CORES) \
 	  --out $(DATASHEET_RUNS)/sweeps
 	signoff sim $(CONFIG) wake --corner tt --samples 0 -j $(CORES) --out $(DATASHEET_RUNS)/wake
 	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS)/sweeps $(DATASHEET_RUNS)/wake \
-	  "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches || echo ', modified')"
+	  "commit $(DATASHEET_COMMIT)"
 
 clean:
 	rm -rf $(BUILD)

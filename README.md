@@ -23,7 +23,9 @@ starts.
 Every analog block is a hand-written SPICE subcircuit under `cells/`, one block a file. The
 calibration logic is `rtl/cal_sar.sv`, which runs in the whole-circuit bench through ngspice's
 d_cosim. The design notes are in `doc/`: `design_review.rst` (review findings and the tests that
-cover them) and `failures.md` (what failed on the way, and the fix).
+cover them) and `failures.md` (what failed on the way, and the fix). The datasheet for an SoC team
+that uses the IP is [`doc/datasheet.md`](doc/datasheet.md): ports, modes, the start-up sequence,
+every figure at every corner and the integration notes. Its plots come from `make datasheet`.
 
 ## Results
 
