@@ -6,7 +6,7 @@ STAT := $(BUILD)/rtl/cal_sar_stat.json
 TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gmid layout layout-plot test unit signoff wake wake-strong crossings pending clean
+.PHONY: all rtl model gmid layout layout-plot test unit signoff wake wake-strong crossings pending clean
 
 all: rtl
 
@@ -23,6 +23,14 @@ $(STAT): rtl/cal_sar.sv
 	yosys -q -p "read_verilog -sv rtl/cal_sar.sv; synth -top cal_sar; \
 	  dfflibmap -liberty $(TT_LIB); abc -liberty $(TT_LIB); opt_clean; \
 	  tee -q -o $@ stat -json" > $(BUILD)/rtl/synth.log
+
+# VERILOG-A MODEL
+OSDI := $(BUILD)/model/komgatelna.osdi
+model: $(OSDI)
+
+$(OSDI): model/komgatelna.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # GM/ID CURVES
 gmid:
@@ -44,7 +52,7 @@ layout-plot: layout
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

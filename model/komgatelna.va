@@ -1,0 +1,134 @@
+// Behavioural model of the komgatelna front end: RF path, wake-up settling and calibration decision.
+`include "constants.vams"
+`include "disciplines.vams"
+
+// smooth 0 to 1 step, about 90% of it within two widths of the centre
+`define step(x, width) (0.5 * (1.0 + tanh((x) / (width))))
+
+module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code2, code3,
+                        guard, pass, vdd, vss);
+    inout rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code2, code3, guard, pass, vdd, vss;
+    electrical rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code2, code3, guard, pass, vdd, vss;
+    electrical lg_mid, pad, gate1, drain, filter, gate2, source;
+    electrical age, error, strobe_age, held;
+
+    branch (rf_in, lg_mid) lg_branch;
+
+    // INPUT NETWORK
+    parameter real lg = 8.9e-9 from (0:inf);          // Lg model, Q resistance in series
+    parameter real q_lg = 10 from (0:inf);
+    parameter real f_q = 2.44e9 from (0:inf);         // frequency at which Lg has its Q
+    parameter real c_in = 1.09e-12 from (0:inf);      // Cin with its wiring
+    parameter real c_pad = 0 from [0:inf);            // pad wiring to ground
+
+    // LNA: M1 AND ITS LOAD
+    parameter real gm = 47e-3 from (0:inf);
+    parameter real a3 = -1.0 from (-inf:inf);         // M1's cubic term, i = gm (v + a3 v^3)
+    parameter real gds = 2e-3 from [0:inf);
+    parameter real c_gs = 300e-15 from [0:inf);       // gate1 to ground: M1, switches, wiring
+    parameter real c_gd = 50e-15 from [0:inf);        // M1's Cgd
+    parameter real c_f = 50e-15 from [0:inf);         // Cf with its fringe
+    parameter real c_d = 100e-15 from [0:inf);        // drain to ground: M1, RL, header, wiring
+    parameter real r_l = 130 from (0:inf);            // RL and header
+    parameter real r_b1 = 28e3 from (0:inf);
+    parameter real r_cmp = 1.6e3 from (0:inf);        // comparator input filter on the drain
+    parameter real c_cmp = 1e-12 from (0:inf);
+
+    // BUFFER
+    parameter real c_c2 = 0.66e-12 from (0:inf);      // Cc2 with its wiring
+    parameter real c_g2 = 100e-15 from [0:inf);       // gate2 input capacitance, loaded
+    parameter real r_b2 = 51e3 from (0:inf);
+    parameter real a_f = 0.85 from (0:inf);           // follower gain, open output
+    parameter real r_out = 40 from (0:inf);           // follower output resistance
+    parameter real c_out = 0 from [0:inf);
+
+    // STEADY STATE
+    parameter real vb1 = 0.8 from (0:inf);            // final LNA gate bias
+    parameter real vd = 1.26 from (0:inf);            // final drain
+    parameter real vout = 0.37 from [0:inf);          // final output
+    parameter real delta = 0.05 from (0:inf);         // replica level above the final drain
+
+    // SETTLING
+    // The drain error at the strobe is gm_rl vb1 exp(-w/tau_fast - (t_strobe - w)/tau_slow) for
+    // a trise width w below t_strobe, so calibration passes from w_need = (ln(gm_rl vb1 / delta)
+    // - t_strobe / tau_slow) / (1 / tau_fast - 1 / tau_slow), and the needed code is the least
+    // code whose width w_min + w_code / (16 - code) reaches w_need (a w_need above the code 15
+    // width needs none).
+    parameter real gm_rl = 6 from (0:inf);            // drain error over gate error
+    parameter real w_min = 2e-9 from [0:inf);         // trise width law against code
+    parameter real w_code = 40e-9 from [0:inf);
+    parameter real guard_ratio = 1.5 from (0:inf);
+    parameter real tau_fast = 1e-9 from (0:inf);      // gate time constant while trise is high
+    parameter real tau_slow = 35e-9 from (0:inf);     // RB C, after trise
+    parameter real t_strobe = 15e-9 from (0:inf);     // for the w_need comment only
+    parameter real t_track = 0.3e-9 from (0:inf);     // comparator decision after the strobe edge
+    parameter real r_pass = 100 from (0:inf);
+
+    real supply, threshold, on, rep_on, strobe_on, guard_on, code, width, trise, rate;
+    real gate_error, drain_error, headroom, decide, track, rq, vg;
+
+    analog begin
+        supply = V(vdd, vss);
+        threshold = 0.5 * supply;
+        on = `step(V(sw_en, vss) - threshold, 0.05);
+        rep_on = `step(V(rep_en, vss) - threshold, 0.05);
+        strobe_on = `step(V(strobe, vss) - threshold, 0.05);
+        guard_on = `step(V(guard, vss) - threshold, 0.05);
+        code = `step(V(code0, vss) - threshold, 0.05) + 2 * `step(V(code1, vss) - threshold, 0.05)
+             + 4 * `step(V(code2, vss) - threshold, 0.05) + 8 * `step(V(code3, vss) - threshold, 0.05);
+
+        // INPUT NETWORK
+        rq = 2 * `M_PI * f_q * lg / q_lg;
+        V(lg_branch) <+ lg * ddt(I(lg_branch));
+        I(lg_mid, pad) <+ V(lg_mid, pad) / rq;
+        I(pad, vss) <+ c_pad * ddt(V(pad, vss));
+        I(pad, gate1) <+ c_in * ddt(V(pad, gate1));
+
+        // LNA
+        // gate1, drain and gate2 carry the signal only; the bias and its settling are states below
+        vg = V(gate1, vss);
+        I(gate1, vss) <+ V(gate1, vss) / r_b1 + c_gs * ddt(V(gate1, vss));
+        I(gate1, drain) <+ (c_gd + c_f) * ddt(V(gate1, drain));
+        I(drain, vss) <+ on * gm * (vg + a3 * vg * vg * vg);
+        I(drain, vss) <+ (gds + 1 / r_l) * V(drain, vss) + c_d * ddt(V(drain, vss));
+        I(drain, filter) <+ V(drain, filter) / r_cmp;
+        I(filter, vss) <+ c_cmp * ddt(V(filter, vss));
+
+        // BUFFER
+        I(drain, gate2) <+ c_c2 * ddt(V(drain, gate2));
+        I(gate2, vss) <+ V(gate2, vss) / r_b2 + c_g2 * ddt(V(gate2, vss));
+
+        // WAKE-UP CLOCK, IN NS
+        // runs while sw_en is high and falls back to zero within a few ns after it
+        I(age, vss) <+ 1e-9 * ddt(V(age, vss)) - on + (1 - on) * V(age, vss);
+
+        // TRISE FROM THE DAC LAW
+        width = (w_min + w_code / (16 - code)) * (1 + (guard_ratio - 1) * guard_on);
+        trise = on * `step(width * 1e9 - V(age, vss), 0.05);
+
+        // GATE ERROR
+        // normalised to the full bias, 1 when off: fast while trise is high, RB C after it,
+        // and back to 1 with RB C while sw_en is low
+        rate = trise / tau_fast + (1 - trise) / tau_slow;
+        I(error, vss) <+ 1e-9 * ddt(V(error, vss)) + 1e-9 * (on * rate * V(error, vss)
+                         - (1 - on) * (1 - V(error, vss)) / tau_slow);
+        gate_error = vb1 * V(error, vss);
+        headroom = max(supply - vd, 1e-3);
+        drain_error = headroom * tanh(gm_rl * gate_error / headroom);
+
+        // OUTPUT
+        V(source, vss) <+ a_f * V(gate2, vss) + on * (vout + a_f * drain_error);
+        I(source, rf_out) <+ V(source, rf_out) / r_out;
+        I(rf_out, vss) <+ c_out * ddt(V(rf_out, vss));
+
+        // COMPARATOR, HELD ON STROBE
+        // tracks the decision for t_track after strobe rises, then holds it until the next strobe
+        I(strobe_age, vss) <+ 1e-9 * ddt(V(strobe_age, vss)) - strobe_on
+                              + (1 - strobe_on) * V(strobe_age, vss);
+        track = strobe_on * `step(t_track * 1e9 - V(strobe_age, vss), 0.02);
+        decide = rep_on * on * `step(delta - drain_error, 1e-3);
+        I(held, vss) <+ 1e-12 * ddt(V(held, vss)) + 1e-12 * V(held, vss)
+                        + 0.1 * track * (V(held, vss) - decide);
+        I(pass, vss) <+ (V(pass, vss) - supply * `step(V(held, vss) - 0.5, 0.05)) / r_pass;
+    end
+endmodule
