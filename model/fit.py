@@ -1,0 +1,647 @@
+#!/usr/bin/env python3
+"""Parameters of the Verilog-A model from block simulations at the corner, and the model's gain
+against the transistors'."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from wake_cross import compose, subcircuits  # noqa: E402
+
+OSDI = ROOT / "build" / "model" / "komgatelna.osdi"
+F_RF = 2.44e9
+OMEGA = 2 * math.pi * F_RF
+T_STROBE = 15e-9
+WIDTH_CODES = (0, 4, 8, 12, 15)
+MIXER = (200e-15, 5e3)
+ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b", re.MULTILINE)
+VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.MULTILINE)
+CAP_LINE = re.compile(r"^\s*(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# each net of the core that the model holds, and the model parameter that its wiring adds to
+WIRE_NETS = {"pad": "c_pad", "gate1": "c_gs", "drain": "c_d", "gate2": "c_g2", "out": "c_out"}
+WIRE_PAIRS = {frozenset(("gate1", "drain")): "c_f", frozenset(("drain", "gate2")): "c_c2",
+              frozenset(("pad", "gate1")): "c_in"}
+
+
+class FitError(Exception):
+    pass
+
+
+def number(text):
+    """A SPICE number with its scale suffix."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip().lower())
+    if not match:
+        raise FitError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def figures(log):
+    """Every 'name = value' line of a log, the last value of each name kept."""
+    found = {}
+    for name, value in VALUE_LINE.findall(log):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            pass
+    return found
+
+
+def simulate(folder, name, text, needed=()):
+    """Run one deck in folder and return its figures; a failed run or a missing figure fails."""
+    (folder / name).write_text(text)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or ERROR_LINE.search(log):
+        raise FitError(f"ngspice failed on {name}, see {folder / name}.log")
+    found = figures(log)
+    missing = [key for key in needed if key not in found]
+    if missing:
+        raise FitError(f"{name} printed no {' '.join(missing)}, see {folder / name}.log")
+    return found
+
+
+def wiring(netlist_text):
+    """Extracted wiring capacitance of the core: to ground for each net of WIRE_NETS, and
+    between the pairs of WIRE_PAIRS. A capacitor to any other net counts as to ground."""
+    added = {}
+    inside = False
+    for line in netlist_text.splitlines():
+        head = line.strip().lower()
+        if head.startswith(".subckt"):
+            inside = head.split()[1] == "core"
+            continue
+        if head.startswith(".ends"):
+            inside = False
+            continue
+        match = CAP_LINE.match(line)
+        if not inside or not match:
+            continue
+        first, second = match.group(2).lower(), match.group(3).lower()
+        value = number(match.group(4))
+        pair = WIRE_PAIRS.get(frozenset((first, second)))
+        if pair:
+            added[pair] = added.get(pair, 0.0) + value
+            continue
+        for net in (first, second):
+            if net in WIRE_NETS:
+                key = WIRE_NETS[net]
+                added[key] = added.get(key, 0.0) + value
+    return added
+
+
+def afe_values():
+    """Lg and the drain's wire load, as the analog top sets them."""
+    text = (ROOT / "cells" / "afe.sp").read_text()
+    lg = re.search(r"^\.param\s+lg\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    wire = re.search(r"^cw_drain\s+drain\s+vss\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not lg or not wire:
+        raise FitError("cells/afe.sp: no .param lg or cw_drain line")
+    return number(lg.group(1)), number(wire.group(1))
+
+
+def head(header, netlist, title):
+    return "\n".join([title, f".include {header}", f".include {netlist}",
+                      f".include {ROOT}/cells/bias_sw.sp", ".option num_threads=1", ""])
+
+
+# OPERATING POINT
+# bias, drivers, core and replica on, trise low and the switches open
+def bias_deck(header, netlist):
+    return head(header, netlist, "model fit: operating point") + """
+vvdd vdd 0 {vdd}
+vsw sw_en 0 {vdd}
+vtr trise 0 0
+vtrb trise_b 0 {vdd}
+vbp bypass 0 0
+vbpb bypass_b 0 {vdd}
+xdrivers sw_en en en_b vdd 0 drivers
+xbias en en_b trise trise_b vb1 vb2 vbsink vdd 0 bias
+xcore pad out drain vb1 vb2 vbsink en_b bypass bypass_b vdd 0 core
+xreplica vb1 0 rep_out vdd 0 replica
+rpad pad 0 50
+cmix out 0 200f
+rmix out 0 5k
+.control
+set num_threads=1
+op
+let vb1 = v(vb1)
+let vb2 = v(vb2)
+let vbsink = v(vbsink)
+let vd = v(drain)
+let vout = v(out)
+let delta = v(rep_out) - v(drain)
+let supply = v(vdd)
+echo "vb1 = $&vb1"
+echo "vb2 = $&vb2"
+echo "vbsink = $&vbsink"
+echo "vd = $&vd"
+echo "vout = $&vout"
+echo "delta = $&delta"
+echo "supply = $&supply"
+.endc
+.end
+"""
+
+
+# SMALL-SIGNAL BLOCKS
+# Each block has its own ports; run 1 drives the first port of every block, run 2 the second.
+# M1 and the follower are written as the layout draws them, 5 um fingers.
+def small_signal_deck(header, netlist, op):
+    values = {key: f"{value:.6g}" for key, value in op.items()}
+    return head(header, netlist, "model fit: small-signal blocks") + f"""
+vvdd vdd 0 {{vdd}}
+
+* M1 AT ITS BIAS
+vg1 g1 0 dc {values['vb1']} ac 1
+vd1 d1 0 dc {values['vd']} ac 0
+xm1 d1 g1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.875 as=0.875 pd=5.35 ps=5.35 m=40
+
+* RL AND HEADER
+vdl dl 0 dc {values['vd']} ac 1
+xrl1 dl rtop 0 sky130_fd_pr__res_high_po_5p73 l=3.3
+xrl2 dl rtop 0 sky130_fd_pr__res_high_po_5p73 l=3.3
+xhdr rtop 0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.875 as=0.875 pd=5.35 ps=5.35 m=84
+
+* CIN, CF AND CC2
+vcin cin 0 dc 0 ac 1
+xcin cin 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+vcf cf 0 dc 0 ac 1
+xcf cf 0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+vcc2 cc2 0 dc 0 ac 1
+xcc2 cc2 0 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+
+* FOLLOWER WITH ITS HEADER, SINK AND THE MIXER-INPUT MODEL
+vg2 g2 0 dc {values['vb2']} ac 1
+iout 0 fout dc 0 ac 0
+vsg sg 0 dc {values['vbsink']}
+xmf ftop g2 fout 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.875 as=0.875 pd=5.35 ps=5.35 m=20
+xfhdr ftop 0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.875 as=0.875 pd=5.35 ps=5.35 m=20
+xms fout sg 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.875 as=0.875 pd=5.35 ps=5.35 m=24
+cmix fout 0 {MIXER[0]:g}
+rmix fout 0 {MIXER[1]:g}
+
+* BIAS SWITCHES OPEN
+vsb1 sb1 0 dc {values['vb1']} ac 0
+vsg1 sg1 0 dc {values['vb1']} ac 1
+vsb2 sb2 0 dc {values['vb2']} ac 0
+vsg2 sg2 0 dc {values['vb2']} ac 0
+xsw sb1 sg1 sb2 sg2 0 vdd vdd 0 bias_sw
+
+* COMPARATOR INPUT ON THE DRAIN
+vcd cd 0 dc {values['vd']} ac 1
+vcr cr 0 dc {op['vd'] + op['delta']:.6g}
+xcomp cr cd 0 cpass vdd 0 comp
+
+.control
+set num_threads=1
+ac lin 1 {F_RF:g} {F_RF:g}
+let y11 = -i(vg1)
+let y21 = -i(vd1)
+let yl = -i(vdl)
+let ycin = -i(vcin)
+let ycf = -i(vcf)
+let ycc2 = -i(vcc2)
+let yf = -i(vg2)
+let hf = v(fout)
+let ysw1 = -i(vsg1)
+let ycd = -i(vcd)
+alter @vg1[acmag] = 0
+alter @vd1[acmag] = 1
+alter @vdl[acmag] = 0
+alter @vcin[acmag] = 0
+alter @vcf[acmag] = 0
+alter @vcc2[acmag] = 0
+alter @vg2[acmag] = 0
+alter @iout[acmag] = 1
+alter @vsg1[acmag] = 0
+alter @vsg2[acmag] = 1
+alter @vcd[acmag] = 0
+ac lin 1 {F_RF:g} {F_RF:g}
+let y12 = -i(vg1)
+let y22 = -i(vd1)
+let zp = v(fout)
+let ysw2 = -i(vsg2)
+let gm_re = real(ac1.y21)
+let gm_im = imag(ac1.y21)
+let gds = real(y22)
+let c11 = imag(ac1.y11) / {OMEGA:.9g}
+let c12 = -imag(y12) / {OMEGA:.9g}
+let c22 = imag(y22) / {OMEGA:.9g}
+let gl = real(ac1.yl)
+let cl = imag(ac1.yl) / {OMEGA:.9g}
+let cin = imag(ac1.ycin) / {OMEGA:.9g}
+let cf = imag(ac1.ycf) / {OMEGA:.9g}
+let cc2 = imag(ac1.ycc2) / {OMEGA:.9g}
+let cf_in = imag(ac1.yf) / {OMEGA:.9g}
+let hf_re = real(ac1.hf)
+let hf_im = imag(ac1.hf)
+let zp_re = real(zp)
+let zp_im = imag(zp)
+let gsw1 = real(ac1.ysw1)
+let csw1 = imag(ac1.ysw1) / {OMEGA:.9g}
+let gsw2 = real(ysw2)
+let csw2 = imag(ysw2) / {OMEGA:.9g}
+let zcd = 1 / ac1.ycd
+let rcd = real(zcd)
+let ccd = -1 / ({OMEGA:.9g} * imag(zcd))
+echo "gm_re = $&gm_re"
+echo "gm_im = $&gm_im"
+echo "gds = $&gds"
+echo "c11 = $&c11"
+echo "c12 = $&c12"
+echo "c22 = $&c22"
+echo "gl = $&gl"
+echo "cl = $&cl"
+echo "cin = $&cin"
+echo "cf = $&cf"
+echo "cc2 = $&cc2"
+echo "cf_in = $&cf_in"
+echo "hf_re = $&hf_re"
+echo "hf_im = $&hf_im"
+echo "zp_re = $&zp_re"
+echo "zp_im = $&zp_im"
+echo "gsw1 = $&gsw1"
+echo "csw1 = $&csw1"
+echo "gsw2 = $&gsw2"
+echo "csw2 = $&csw2"
+echo "rcd = $&rcd"
+echo "ccd = $&ccd"
+
+* M1 TRANSFER CURVE FOR THE CUBIC TERM
+dc vg1 {op['vb1'] - 0.06:.6g} {op['vb1'] + 0.06:.6g} 2m
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+let id = -i(vd1)
+wrdata m1_dc.txt id
+.endc
+.end
+"""
+
+
+# GATE SETTLING
+# trise and bypass held high from sw_en, then held low: the drain's approach in each case
+def settle_deck(header, netlist, high):
+    level = "{vdd}" if high else "0"
+    level_b = "0" if high else "{vdd}"
+    stop = 40e-9 if high else 250e-9
+    return head(header, netlist, "model fit: gate settling") + f"""
+vvdd vdd 0 {{vdd}}
+vsw sw_src 0 pwl(0 0 2n 0 2.1n {{vdd}})
+rsw sw_src sw_en 100
+vtr trise 0 {level}
+vtrb trise_b 0 {level_b}
+vbp bypass 0 {level}
+vbpb bypass_b 0 {level_b}
+xdrivers sw_en en en_b vdd 0 drivers
+xbias en en_b trise trise_b vb1 vb2 vbsink vdd 0 bias
+xcore pad out drain vb1 vb2 vbsink en_b bypass bypass_b vdd 0 core
+rpad pad 0 50
+cmix out 0 200f
+rmix out 0 5k
+.control
+set num_threads=1
+save v(sw_en) v(drain)
+tran 50p {stop:g} uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+let sw = v(sw_en)
+let drain = v(drain)
+wrdata settle_{'high' if high else 'low'}.txt sw drain
+.endc
+.end
+"""
+
+
+# TRISE WIDTH AGAINST CODE
+# pulse generator and DAC on the bias block and the core, their real loads
+def width_deck(header, netlist, codes):
+    runs = []
+    for code, guard in codes:
+        bits = [(code >> bit) & 1 for bit in range(4)]
+        alters = [f"alter vc{bit} dc = {'$&vdd_run' if value else '0'}" for bit, value in enumerate(bits)]
+        alters.append(f"alter vgd dc = {'$&vdd_run' if guard else '0'}")
+        name = f"width_c{code}{'_guard' if guard else ''}"
+        runs.append("\n".join(alters + [
+            "tran 20p 90n 0 1n",
+            f"meas tran {name} trig v(trise) val=$&vhalf rise=1 targ v(trise) val=$&vhalf fall=1",
+            "destroy all"]))
+    return head(header, netlist, "model fit: trise width") + """
+.option trtol=1 method=gear
+.csparam vdd_run={vdd}
+vvdd vdd 0 {vdd}
+vsw sw_src 0 pwl(0 0 10n 0 10.1n {vdd})
+rsw sw_src sw_en 100
+vc0 code0 0 0
+vc1 code1 0 0
+vc2 code2 0 0
+vc3 code3 0 0
+vgd guard 0 0
+xdrivers sw_en en en_b vdd 0 drivers
+xbias en en_b trise trise_b vb1 vb2 vbsink vdd 0 bias
+xdac en en_b code0 code1 code2 code3 guard starve vdd 0 dac
+xpulse en starve trise trise_b bypass bypass_b vdd 0 pulse
+xcore pad out drain vb1 vb2 vbsink en_b bypass bypass_b vdd 0 core
+rpad pad 0 50
+cmix out 0 200f
+rmix out 0 5k
+cw_trise trise 0 6f
+cw_triseb trise_b 0 6f
+cw_bypass bypass 0 8f
+cw_bypassb bypass_b 0 8f
+.control
+set num_threads=1
+let vhalf = 0.5 * vdd_run
+save v(trise)
+""" + "\n".join(runs) + "\n.endc\n.end\n"
+
+
+def time_to(time_s, error, level):
+    """First time after which error stays at or below level."""
+    above = np.nonzero(error > level)[0]
+    if not len(above):
+        return time_s[0]
+    last = above[-1]
+    if last + 1 >= len(time_s):
+        raise FitError(f"the drain error never stays below {level * 1e3:.1f} mV")
+    t0, t1 = time_s[last], time_s[last + 1]
+    e0, e1 = error[last], error[last + 1]
+    return t0 + (e0 - level) * (t1 - t0) / (e0 - e1)
+
+
+def read_wave(path):
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as problem:
+        raise FitError(f"cannot read {path}: {problem}") from None
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 20:
+        raise FitError(f"{path}: garbled data")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def sw_start(time_s, switch, supply):
+    index = np.nonzero(switch > 0.5 * supply)[0]
+    if not len(index):
+        raise FitError("sw_en never rises in the settling run")
+    return time_s[index[0]]
+
+
+def drain_error(path, supply, final=None):
+    time_s, switch, drain = read_wave(path)
+    start = sw_start(time_s, switch, supply)
+    keep = time_s >= start
+    settled = drain[-1] if final is None else final
+    return time_s[keep] - start, drain[keep] - settled
+
+
+def tau_fast_from(path, supply, params):
+    """The fast constant that puts the model's drain error at delta when the block's gets there."""
+    time_s, error = drain_error(path, supply)
+    crossing = time_to(time_s, error, params["delta"])
+    initial = params["gm_rl"] * params["vb1"]
+    headroom = supply - params["vd"]
+    # the model's drain error is headroom tanh(initial x / headroom) with x = exp(-t / tau)
+    x = math.atanh(min(params["delta"] / headroom, 0.999)) * headroom / initial
+    if crossing <= 0 or x >= 1:
+        raise FitError("the boosted drain settles before sw_en, no fast constant")
+    return crossing / math.log(1 / x)
+
+
+def tau_slow_from(path, supply):
+    """RB C from the straight part of the drain error's logarithm, 30 to 3 mV."""
+    time_s, error = drain_error(path, supply)
+    window = (error < 0.03) & (error > 0.003) & (time_s > 5e-9)
+    if window.sum() < 10:
+        raise FitError("the unboosted drain has no tail between 30 and 3 mV")
+    slope = np.polyfit(time_s[window], np.log(error[window]), 1)[0]
+    if slope >= 0:
+        raise FitError("the unboosted drain does not settle")
+    return -1 / slope
+
+
+def width_law(widths):
+    """w_min and w_code of width = w_min + w_code / (16 - code), least squares."""
+    codes = np.array(sorted(widths))
+    values = np.array([widths[code] for code in codes])
+    basis = np.column_stack([np.ones(len(codes)), 1 / (16 - codes)])
+    (w_min, w_code), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    fit = basis @ np.array([w_min, w_code])
+    return w_min, w_code, float(np.max(np.abs(fit / values - 1)))
+
+
+def cubic_term(folder, params):
+    """i = gm (v + a3 v^3) around the bias, from M1's transfer curve."""
+    try:
+        data = np.loadtxt(folder / "m1_dc.txt", skiprows=1)
+    except (OSError, ValueError) as problem:
+        raise FitError(f"cannot read m1_dc.txt: {problem}") from None
+    volts = data[:, 0] - params["vb1"]
+    coefficients = np.polyfit(volts, data[:, 1], 3)
+    return coefficients[0] / coefficients[2]
+
+
+def extract(small, op, wires, lg, c_wire_drain):
+    """Model parameters from the small-signal blocks, with the extracted wiring added."""
+    c_gd = small["c12"]
+    y_load = complex(MIXER[1] ** -1, OMEGA * MIXER[0])
+    gain = complex(small["hf_re"], small["hf_im"])
+    z_both = complex(small["zp_re"], small["zp_im"])
+    z_out = 1 / (1 / z_both - y_load)
+    # Thevenin of the follower: the loaded gain times (1 + Zout / Zload)
+    open_gain = gain * (1 + z_out * y_load)
+    params = {
+        "lg": lg,
+        "c_in": small["cin"] + wires.get("c_in", 0.0),
+        "c_pad": wires.get("c_pad", 0.0),
+        "gm": math.hypot(small["gm_re"], small["gm_im"] + OMEGA * c_gd),
+        "gds": small["gds"],
+        "c_gd": c_gd,
+        "c_gs": small["c11"] - c_gd + small["csw1"] + wires.get("c_gs", 0.0),
+        "c_f": small["cf"] + wires.get("c_f", 0.0),
+        "c_d": small["c22"] - c_gd + small["cl"] + wires.get("c_d", 0.0) + c_wire_drain,
+        "r_l": 1 / small["gl"],
+        "r_b1": 1 / small["gsw1"],
+        "r_cmp": small["rcd"],
+        "c_cmp": small["ccd"],
+        "c_c2": small["cc2"] + wires.get("c_c2", 0.0),
+        "c_g2": small["cf_in"] + small["csw2"] + wires.get("c_g2", 0.0),
+        "r_b2": 1 / small["gsw2"],
+        "a_f": abs(open_gain),
+        "r_out": z_out.real,
+        "c_out": max(-(1 / z_out).imag / OMEGA, 0.0) + wires.get("c_out", 0.0),
+        "vb1": op["vb1"],
+        "vd": op["vd"],
+        "vout": op["vout"],
+        "delta": op["delta"],
+    }
+    params["gm_rl"] = params["gm"] / (params["gds"] + 1 / params["r_l"])
+    return params
+
+
+def model_card(params, corner):
+    order = ["lg", "c_in", "c_pad", "gm", "a3", "gds", "c_gs", "c_gd", "c_f", "c_d", "r_l", "r_b1",
+             "r_cmp", "c_cmp", "c_c2", "c_g2", "r_b2", "a_f", "r_out", "c_out", "vb1", "vd", "vout",
+             "delta", "gm_rl", "w_min", "w_code", "guard_ratio", "tau_fast", "tau_slow"]
+    lines = [f"* komgatelna model parameters fitted at {corner}", ".model komgatelna komgatelna_model"]
+    lines += [f"+ {name}={params[name]:.6g}" for name in order]
+    return "\n".join(lines) + "\n"
+
+
+# MODEL RUNS
+# .ac on state, then one slot at code 8: the comparator strobed at t_strobe
+def model_deck(header_vdd, card):
+    return f"""model fit: the Verilog-A model, ac and one slot
+.include {card}
+vvdd vdd 0 {header_vdd:g}
+vsw sw_src 0 dc {header_vdd:g} pwl(0 0 10n 0 10.1n {header_vdd:g} 160n {header_vdd:g} 160.1n 0)
+rsw sw_src sw_en 100
+vrep rep_en 0 dc {header_vdd:g}
+vstb strobe 0 pwl(0 0 {10e-9 + T_STROBE:g} 0 {10.1e-9 + T_STROBE:g} {header_vdd:g} {20e-9 + T_STROBE:g} {header_vdd:g} {20.1e-9 + T_STROBE:g} 0)
+vc0 code0 0 0
+vc1 code1 0 0
+vc2 code2 0 0
+vc3 code3 0 {header_vdd:g}
+vgd guard 0 0
+vrf rf_src 0 dc 0 ac 2
+rrf rf_src rf_in 50
+nafe rf_in rf_out sw_en rep_en strobe code0 code1 code2 code3 guard pass vdd 0 komgatelna
+cmix rf_out 0 200f
+rmix rf_out 0 5k
+.control
+pre_osdi {OSDI}
+set num_threads=1
+ac lin 1 {F_RF:g} {F_RF:g}
+let gv_db = db(v(rf_out))
+echo "gv_db = $&gv_db"
+alter vrf ac = 0
+tran 50p 200n
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+let sw = v(sw_en)
+let out = v(rf_out)
+let pass = v(pass)
+wrdata model_slot.txt sw out pass
+.endc
+.end
+"""
+
+
+def slot_figures(folder, supply, vout):
+    time_s, switch, out = read_wave_columns(folder / "model_slot.txt", 4)[:3]
+    passed = read_wave_columns(folder / "model_slot.txt", 4)[3]
+    start = sw_start(time_s, switch, supply)
+    keep = (time_s >= start) & (time_s < start + 140e-9)
+    settle = time_to(time_s[keep], np.abs(out[keep] - vout), 0.015) - start
+    read = np.interp(start + 40e-9, time_s, passed)
+    return settle, int(read > 0.5 * supply)
+
+
+def read_wave_columns(path, count):
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as problem:
+        raise FitError(f"cannot read {path}: {problem}") from None
+    if data.ndim != 2 or data.shape[1] != count or len(data) < 20:
+        raise FitError(f"{path}: garbled data")
+    return [data[:, index] for index in range(count)]
+
+
+def needed_code(params):
+    """Least code whose width passes at the strobe, from the model's own law; 16 for none."""
+    gain = params["gm_rl"] * params["vb1"]
+    fast, slow = 1 / params["tau_fast"], 1 / params["tau_slow"]
+    need = (math.log(gain / params["delta"]) - T_STROBE * slow) / (fast - slow)
+    for code in range(16):
+        if params["w_min"] + params["w_code"] / (16 - code) >= need:
+            return code
+    return 16
+
+
+def main():
+    started = time.process_time()
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    except KeyError as error:
+        print(f"model: signoff's environment is incomplete ({error})", file=sys.stderr)
+        return 1
+    try:
+        if not OSDI.exists():
+            raise FitError(f"{OSDI} is missing; run make model")
+        try:
+            netlist_text = pathlib.Path(netlist).read_text()
+        except OSError as error:
+            raise FitError(f"cannot read {netlist}: {error}") from None
+        lg, c_wire_drain = afe_values()
+
+        # BLOCKS
+        op = simulate(folder, "bias.sp", bias_deck(header, netlist),
+                      ("vb1", "vb2", "vbsink", "vd", "vout", "delta", "supply"))
+        supply = op["supply"]
+        small = simulate(folder, "small.sp", small_signal_deck(header, netlist, op),
+                         ("gm_re", "c11", "c12", "c22", "gl", "cin", "hf_re", "zp_re", "gsw1", "rcd"))
+        params = extract(small, op, wiring(netlist_text), lg, c_wire_drain)
+        params["a3"] = cubic_term(folder, params)
+        simulate(folder, "settle_high.sp", settle_deck(header, netlist, True))
+        simulate(folder, "settle_low.sp", settle_deck(header, netlist, False))
+        params["tau_fast"] = tau_fast_from(folder / "settle_high.txt", supply, params)
+        params["tau_slow"] = tau_slow_from(folder / "settle_low.txt", supply)
+        codes = [(code, 0) for code in WIDTH_CODES] + [(8, 1)]
+        found = simulate(folder, "width.sp", width_deck(header, netlist, codes),
+                         [f"width_c{code}{'_guard' if guard else ''}" for code, guard in codes])
+        widths = {code: found[f"width_c{code}"] for code in WIDTH_CODES}
+        params["w_min"], params["w_code"], law_error = width_law(widths)
+        params["guard_ratio"] = found["width_c8_guard"] / found["width_c8"]
+
+        # MODEL AGAINST THE TRANSISTORS
+        card = folder / "model_card.sp"
+        card.write_text(model_card(params, corner))
+        model = simulate(folder, "model.sp", model_deck(supply, card), ("gv_db",))
+        settle, passed = slot_figures(folder, supply, params["vout"])
+        given = subcircuits(netlist_text)
+        afe = simulate(folder, "afe_ac.sp", compose(ROOT / "benches" / "ac.sp", header, netlist, {},
+                                                    given=given), ("gv_db",))
+    except (FitError, ValueError, ZeroDivisionError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    width_8 = params["w_min"] + params["w_code"] / 8
+    print(f"gain_err_db = {abs(model['gv_db'] - afe['gv_db']):.4g}")
+    print(f"gv_db = {model['gv_db']:.4g}")
+    print(f"afe_gv_db = {afe['gv_db']:.4g}")
+    print(f"width_c8_ns = {width_8 * 1e9:.4g}")
+    print(f"width_c8_block_ns = {widths[8] * 1e9:.4g}")
+    print(f"width_law_err_pct = {law_error * 100:.3g}")
+    print(f"guard_ratio = {params['guard_ratio']:.4g}")
+    print(f"tau_fast_ns = {params['tau_fast'] * 1e9:.4g}")
+    print(f"tau_slow_ns = {params['tau_slow'] * 1e9:.4g}")
+    print(f"delta_mv = {params['delta'] * 1e3:.4g}")
+    print(f"needed_code = {needed_code(params)}")
+    print(f"settle_c8_ns = {settle * 1e9:.4g}")
+    print(f"pass_c8 = {passed}")
+    print(f"fit_cpu_s = {time.process_time() - started + cpu_of_children():.3g}")
+    return 0
+
+
+def cpu_of_children():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+if __name__ == "__main__":
+    sys.exit(main())
