@@ -27,8 +27,9 @@ VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.MULTILINE)
 CAP_LINE = re.compile(r"^\s*(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
-# each net of the core that the model holds, and the model parameter that its wiring adds to
-WIRE_NETS = {"pad": "c_pad", "gate1": "c_gs", "drain": "c_d", "gate2": "c_g2", "out": "c_out"}
+# each net of the LNA that the model holds, and the model parameter that its wiring adds to;
+# the buffer's wiring is in its own block run
+WIRE_NETS = {"pad": "c_pad", "gate1": "c_gs", "drain": "c_d"}
 WIRE_PAIRS = {frozenset(("gate1", "drain")): "c_f", frozenset(("drain", "gate2")): "c_c2",
               frozenset(("pad", "gate1")): "c_in"}
 
@@ -181,16 +182,6 @@ xcf cf 0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 vcc2 cc2 0 dc 0 ac 1
 xcc2 cc2 0 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
-* FOLLOWER WITH ITS HEADER, SINK AND THE MIXER-INPUT MODEL
-vg2 g2 0 dc {values['vb2']} ac 1
-iout 0 fout dc 0 ac 0
-vsg sg 0 dc {values['vbsink']}
-xmf ftop g2 fout 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.875 as=0.875 pd=5.35 ps=5.35 m=20
-xfhdr ftop 0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.875 as=0.875 pd=5.35 ps=5.35 m=20
-xms fout sg 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.875 as=0.875 pd=5.35 ps=5.35 m=24
-cmix fout 0 {MIXER[0]:g}
-rmix fout 0 {MIXER[1]:g}
-
 * BIAS SWITCHES OPEN
 vsb1 sb1 0 dc {values['vb1']} ac 0
 vsg1 sg1 0 dc {values['vb1']} ac 1
@@ -212,8 +203,6 @@ let yl = -i(vdl)
 let ycin = -i(vcin)
 let ycf = -i(vcf)
 let ycc2 = -i(vcc2)
-let yf = -i(vg2)
-let hf = v(fout)
 let ysw1 = -i(vsg1)
 let ycd = -i(vcd)
 alter @vg1[acmag] = 0
@@ -222,15 +211,12 @@ alter @vdl[acmag] = 0
 alter @vcin[acmag] = 0
 alter @vcf[acmag] = 0
 alter @vcc2[acmag] = 0
-alter @vg2[acmag] = 0
-alter @iout[acmag] = 1
 alter @vsg1[acmag] = 0
 alter @vsg2[acmag] = 1
 alter @vcd[acmag] = 0
 ac lin 1 {F_RF:g} {F_RF:g}
 let y12 = -i(vg1)
 let y22 = -i(vd1)
-let zp = v(fout)
 let ysw2 = -i(vsg2)
 let gm_re = real(ac1.y21)
 let gm_im = imag(ac1.y21)
@@ -243,11 +229,6 @@ let cl = imag(ac1.yl) / {OMEGA:.9g}
 let cin = imag(ac1.ycin) / {OMEGA:.9g}
 let cf = imag(ac1.ycf) / {OMEGA:.9g}
 let cc2 = imag(ac1.ycc2) / {OMEGA:.9g}
-let cf_in = imag(ac1.yf) / {OMEGA:.9g}
-let hf_re = real(ac1.hf)
-let hf_im = imag(ac1.hf)
-let zp_re = real(zp)
-let zp_im = imag(zp)
 let gsw1 = real(ac1.ysw1)
 let csw1 = imag(ac1.ysw1) / {OMEGA:.9g}
 let gsw2 = real(ysw2)
@@ -266,11 +247,6 @@ echo "cl = $&cl"
 echo "cin = $&cin"
 echo "cf = $&cf"
 echo "cc2 = $&cc2"
-echo "cf_in = $&cf_in"
-echo "hf_re = $&hf_re"
-echo "hf_im = $&hf_im"
-echo "zp_re = $&zp_re"
-echo "zp_im = $&zp_im"
 echo "gsw1 = $&gsw1"
 echo "csw1 = $&csw1"
 echo "gsw2 = $&gsw2"
@@ -285,6 +261,48 @@ set wr_vecnames
 option numdgt=10
 let id = -i(vd1)
 wrdata m1_dc.txt id
+.endc
+.end
+"""
+
+
+# BUFFER
+# the extracted core at its bias with the drain driven: Cc2 into gate2, the follower and its
+# wiring into the mixer-input model; run 2 drives the output with the drain held
+def buffer_deck(header, netlist, op):
+    values = {key: f"{value:.6g}" for key, value in op.items()}
+    return head(header, netlist, "model fit: buffer") + f"""
+vvdd vdd 0 {{vdd}}
+vb1 vb1 0 dc {values['vb1']}
+vb2 vb2 0 dc {values['vb2']}
+vbs vbsink 0 dc {values['vbsink']}
+vdr drain 0 dc {values['vd']} ac 1
+iout 0 out dc 0 ac 0
+xcore pad out drain vb1 vb2 vbsink 0 0 vdd vdd 0 core
+rpad pad 0 50
+cmix out 0 {MIXER[0]:g}
+rmix out 0 {MIXER[1]:g}
+.control
+set num_threads=1
+ac lin 1 {F_RF:g} {F_RF:g}
+let hg = v(xcore.gate2) / v(drain)
+let hf = v(out) / v(xcore.gate2)
+alter @vdr[acmag] = 0
+alter @iout[acmag] = 1
+ac lin 1 {F_RF:g} {F_RF:g}
+let zp = v(out)
+let hg_re = real(ac1.hg)
+let hg_im = imag(ac1.hg)
+let hf_re = real(ac1.hf)
+let hf_im = imag(ac1.hf)
+let zp_re = real(zp)
+let zp_im = imag(zp)
+echo "hg_re = $&hg_re"
+echo "hg_im = $&hg_im"
+echo "hf_re = $&hf_re"
+echo "hf_im = $&hf_im"
+echo "zp_re = $&zp_re"
+echo "zp_im = $&zp_im"
 .endc
 .end
 """
@@ -337,6 +355,8 @@ def width_deck(header, netlist, codes):
         runs.append("\n".join(alters + [
             "tran 20p 90n 0 1n",
             f"meas tran {name} trig v(trise) val=$&vhalf rise=1 targ v(trise) val=$&vhalf fall=1",
+            f"meas tran hold_c{code}{'_guard' if guard else ''} trig v(trise) val=$&vhalf fall=1 "
+            "targ v(bypass) val=$&vhalf fall=1",
             "destroy all"]))
     return head(header, netlist, "model fit: trise width") + """
 .option trtol=1 method=gear
@@ -364,7 +384,7 @@ cw_bypassb bypass_b 0 8f
 .control
 set num_threads=1
 let vhalf = 0.5 * vdd_run
-save v(trise)
+save v(trise) v(bypass)
 """ + "\n".join(runs) + "\n.endc\n.end\n"
 
 
@@ -455,12 +475,16 @@ def cubic_term(folder, params):
 def extract(small, op, wires, lg, c_wire_drain):
     """Model parameters from the small-signal blocks, with the extracted wiring added."""
     c_gd = small["c12"]
+    c_c2 = small["cc2"] + wires.get("c_c2", 0.0)
     y_load = complex(MIXER[1] ** -1, OMEGA * MIXER[0])
-    gain = complex(small["hf_re"], small["hf_im"])
-    z_both = complex(small["zp_re"], small["zp_im"])
-    z_out = 1 / (1 / z_both - y_load)
-    # Thevenin of the follower: the loaded gain times (1 + Zout / Zload)
-    open_gain = gain * (1 + z_out * y_load)
+    # gate2's load from the divider that Cc2 forms with it
+    ratio = complex(small["hg_re"], small["hg_im"])
+    y_gate2 = 1j * OMEGA * c_c2 * (1 / ratio - 1)
+    # the follower as a real source behind real resistance, its gain set to give the measured
+    # loaded gain, which holds the wiring on the output
+    z_out = 1 / (1 / complex(small["zp_re"], small["zp_im"]) - y_load)
+    loaded = abs(complex(small["hf_re"], small["hf_im"]))
+    r_out = z_out.real
     params = {
         "lg": lg,
         "c_in": small["cin"] + wires.get("c_in", 0.0),
@@ -475,12 +499,12 @@ def extract(small, op, wires, lg, c_wire_drain):
         "r_b1": 1 / small["gsw1"],
         "r_cmp": small["rcd"],
         "c_cmp": small["ccd"],
-        "c_c2": small["cc2"] + wires.get("c_c2", 0.0),
-        "c_g2": small["cf_in"] + small["csw2"] + wires.get("c_g2", 0.0),
+        "c_c2": c_c2,
+        "c_g2": y_gate2.imag / OMEGA,
         "r_b2": 1 / small["gsw2"],
-        "a_f": abs(open_gain),
-        "r_out": z_out.real,
-        "c_out": max(-(1 / z_out).imag / OMEGA, 0.0) + wires.get("c_out", 0.0),
+        "a_f": loaded * abs(1 + r_out * y_load),
+        "r_out": r_out,
+        "c_out": 0.0,
         "vb1": op["vb1"],
         "vd": op["vd"],
         "vout": op["vout"],
@@ -493,7 +517,7 @@ def extract(small, op, wires, lg, c_wire_drain):
 def model_card(params, corner):
     order = ["lg", "c_in", "c_pad", "gm", "a3", "gds", "c_gs", "c_gd", "c_f", "c_d", "r_l", "r_b1",
              "r_cmp", "c_cmp", "c_c2", "c_g2", "r_b2", "a_f", "r_out", "c_out", "vb1", "vd", "vout",
-             "delta", "gm_rl", "w_min", "w_code", "guard_ratio", "tau_fast", "tau_slow"]
+             "delta", "gm_rl", "w_min", "w_code", "guard_ratio", "hold", "tau_fast", "tau_slow"]
     lines = [f"* komgatelna model parameters fitted at {corner}", ".model komgatelna komgatelna_model"]
     lines += [f"+ {name}={params[name]:.6g}" for name in order]
     return "\n".join(lines) + "\n"
@@ -563,7 +587,7 @@ def needed_code(params):
     """Least code whose width passes at the strobe, from the model's own law; 16 for none."""
     gain = params["gm_rl"] * params["vb1"]
     fast, slow = 1 / params["tau_fast"], 1 / params["tau_slow"]
-    need = (math.log(gain / params["delta"]) - T_STROBE * slow) / (fast - slow)
+    need = (math.log(gain / params["delta"]) - T_STROBE * slow) / (fast - slow) - params["hold"]
     for code in range(16):
         if params["w_min"] + params["w_code"] / (16 - code) >= need:
             return code
@@ -588,13 +612,19 @@ def main():
         except OSError as error:
             raise FitError(f"cannot read {netlist}: {error}") from None
         lg, c_wire_drain = afe_values()
+        # BSIM4 stops on a fatal check at the ff corners without the HSPICE behaviour
+        init = folder / ".spiceinit"
+        if not init.exists():
+            init.write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
 
         # BLOCKS
         op = simulate(folder, "bias.sp", bias_deck(header, netlist),
                       ("vb1", "vb2", "vbsink", "vd", "vout", "delta", "supply"))
         supply = op["supply"]
         small = simulate(folder, "small.sp", small_signal_deck(header, netlist, op),
-                         ("gm_re", "c11", "c12", "c22", "gl", "cin", "hf_re", "zp_re", "gsw1", "rcd"))
+                         ("gm_re", "c11", "c12", "c22", "gl", "cin", "gsw1", "gsw2", "rcd"))
+        small.update(simulate(folder, "buffer.sp", buffer_deck(header, netlist, op),
+                              ("hg_re", "hf_re", "zp_re")))
         params = extract(small, op, wiring(netlist_text), lg, c_wire_drain)
         params["a3"] = cubic_term(folder, params)
         simulate(folder, "settle_high.sp", settle_deck(header, netlist, True))
@@ -607,6 +637,7 @@ def main():
         widths = {code: found[f"width_c{code}"] for code in WIDTH_CODES}
         params["w_min"], params["w_code"], law_error = width_law(widths)
         params["guard_ratio"] = found["width_c8_guard"] / found["width_c8"]
+        params["hold"] = found["hold_c8"]
 
         # MODEL AGAINST THE TRANSISTORS
         card = folder / "model_card.sp"
@@ -628,6 +659,7 @@ def main():
     print(f"width_c8_block_ns = {widths[8] * 1e9:.4g}")
     print(f"width_law_err_pct = {law_error * 100:.3g}")
     print(f"guard_ratio = {params['guard_ratio']:.4g}")
+    print(f"hold_ns = {params['hold'] * 1e9:.4g}")
     print(f"tau_fast_ns = {params['tau_fast'] * 1e9:.4g}")
     print(f"tau_slow_ns = {params['tau_slow'] * 1e9:.4g}")
     print(f"delta_mv = {params['delta'] * 1e3:.4g}")

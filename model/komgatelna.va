@@ -14,57 +14,60 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
 
     branch (rf_in, lg_mid) lg_branch;
 
+    // Defaults are the tt fit of model/fit.py, run /work/run-model/m1/spec/model/tt on
+    // the extracted core; model_card.sp of each corner's run overrides them.
+
     // INPUT NETWORK
-    parameter real lg = 8.9e-9 from (0:inf);          // Lg model, Q resistance in series
+    parameter real lg = 8.9e-09 from (0:inf);          // Lg model, Q resistance in series
     parameter real q_lg = 10 from (0:inf);
-    parameter real f_q = 2.44e9 from (0:inf);         // frequency at which Lg has its Q
-    parameter real c_in = 1.09e-12 from (0:inf);      // Cin with its wiring
-    parameter real c_pad = 0 from [0:inf);            // pad wiring to ground
+    parameter real f_q = 2.44e9 from (0:inf);          // frequency at which Lg has its Q
+    parameter real c_in = 1.12e-12 from (0:inf);       // Cin with its wiring
+    parameter real c_pad = 3.006e-15 from [0:inf);     // pad wiring to ground
 
     // LNA: M1 AND ITS LOAD
-    parameter real gm = 47e-3 from (0:inf);
-    parameter real a3 = -1.0 from (-inf:inf);         // M1's cubic term, i = gm (v + a3 v^3)
-    parameter real gds = 2e-3 from [0:inf);
-    parameter real c_gs = 300e-15 from [0:inf);       // gate1 to ground: M1, switches, wiring
-    parameter real c_gd = 50e-15 from [0:inf);        // M1's Cgd
-    parameter real c_f = 50e-15 from [0:inf);         // Cf with its fringe
-    parameter real c_d = 100e-15 from [0:inf);        // drain to ground: M1, RL, header, wiring
-    parameter real r_l = 130 from (0:inf);            // RL and header
-    parameter real r_b1 = 28e3 from (0:inf);
-    parameter real r_cmp = 1.6e3 from (0:inf);        // comparator input filter on the drain
-    parameter real c_cmp = 1e-12 from (0:inf);
+    parameter real gm = 0.04569 from (0:inf);
+    parameter real a3 = -0.6784 from (-inf:inf);       // M1's cubic term, i = gm (v + a3 v^3)
+    parameter real gds = 0.001823 from [0:inf);
+    parameter real c_gs = 2.883e-13 from [0:inf);      // gate1 to ground: M1, switches, wiring
+    parameter real c_gd = 4.908e-14 from [0:inf);      // M1's Cgd
+    parameter real c_f = 5.05e-14 from [0:inf);        // Cf with its fringe
+    parameter real c_d = 1.164e-13 from [0:inf);       // drain to ground: M1, RL, header, wiring
+    parameter real r_l = 138 from (0:inf);             // RL and header
+    parameter real r_b1 = 2.674e+04 from (0:inf);
+    parameter real r_cmp = 1634 from (0:inf);          // comparator input filter on the drain
+    parameter real c_cmp = 7.307e-13 from (0:inf);
 
     // BUFFER
-    parameter real c_c2 = 0.66e-12 from (0:inf);      // Cc2 with its wiring
-    parameter real c_g2 = 100e-15 from [0:inf);       // gate2 input capacitance, loaded
-    parameter real r_b2 = 51e3 from (0:inf);
-    parameter real a_f = 0.85 from (0:inf);           // follower gain, open output
-    parameter real r_out = 40 from (0:inf);           // follower output resistance
+    parameter real c_c2 = 6.888e-13 from (0:inf);      // Cc2 with its wiring
+    parameter real c_g2 = 1.373e-13 from [0:inf);      // gate2 input capacitance, loaded
+    parameter real r_b2 = 4.641e+04 from (0:inf);
+    parameter real a_f = 0.7738 from (0:inf);          // follower gain, open output
+    parameter real r_out = 36.01 from (0:inf);         // follower output resistance
     parameter real c_out = 0 from [0:inf);
 
     // STEADY STATE
-    parameter real vb1 = 0.8 from (0:inf);            // final LNA gate bias
-    parameter real vd = 1.26 from (0:inf);            // final drain
-    parameter real vout = 0.37 from [0:inf);          // final output
-    parameter real delta = 0.05 from (0:inf);         // replica level above the final drain
+    parameter real vb1 = 0.791 from (0:inf);           // final LNA gate bias
+    parameter real vd = 1.263 from (0:inf);            // final drain
+    parameter real vout = 0.37 from [0:inf);           // final output
+    parameter real delta = 0.06174 from (0:inf);       // replica level above the final drain
 
     // SETTLING
-    // The drain error at the strobe is gm_rl vb1 exp(-w/tau_fast - (t_strobe - w)/tau_slow) for
-    // a trise width w below t_strobe, so calibration passes from w_need = (ln(gm_rl vb1 / delta)
-    // - t_strobe / tau_slow) / (1 / tau_fast - 1 / tau_slow), and the needed code is the least
-    // code whose width w_min + w_code / (16 - code) reaches w_need (a w_need above the code 15
-    // width needs none).
-    parameter real gm_rl = 6 from (0:inf);            // drain error over gate error
-    parameter real w_min = 2e-9 from [0:inf);         // trise width law against code
-    parameter real w_code = 40e-9 from [0:inf);
-    parameter real guard_ratio = 1.5 from (0:inf);
-    parameter real tau_fast = 1e-9 from (0:inf);      // gate time constant while trise is high
-    parameter real tau_slow = 35e-9 from (0:inf);     // RB C, after trise
-    parameter real t_strobe = 15e-9 from (0:inf);     // for the w_need comment only
-    parameter real t_track = 0.3e-9 from (0:inf);     // comparator decision after the strobe edge
+    // The switches stay closed for the trise width w plus the bypass hold, so the drain error at
+    // the strobe is gm_rl vb1 exp(-(w + hold)/tau_fast - (t_strobe - w - hold)/tau_slow) and
+    // calibration passes from w_need = (ln(gm_rl vb1 / delta) - t_strobe / tau_slow)
+    // / (1 / tau_fast - 1 / tau_slow) - hold. The needed code is the least code whose width
+    // w_min + w_code / (16 - code) reaches w_need; above the code 15 width none passes.
+    parameter real gm_rl = 5.037 from (0:inf);         // drain error over gate error
+    parameter real w_min = 1.033e-10 from [0:inf);     // trise width law against code
+    parameter real w_code = 2.327e-08 from [0:inf);
+    parameter real guard_ratio = 1.52 from (0:inf);
+    parameter real hold = 4.696e-09 from [0:inf);      // bypass after trise falls
+    parameter real tau_fast = 2.764e-09 from (0:inf);  // gate time constant while the switches are closed
+    parameter real tau_slow = 1.728e-08 from (0:inf);  // RB C, after trise
+    parameter real t_track = 0.3e-9 from (0:inf);      // comparator decision after the strobe edge
     parameter real r_pass = 100 from (0:inf);
 
-    real supply, threshold, on, rep_on, strobe_on, guard_on, code, width, trise, rate;
+    real supply, threshold, on, rep_on, strobe_on, guard_on, code, width, closed, rate;
     real gate_error, drain_error, headroom, decide, track, rq, vg;
 
     analog begin
@@ -102,14 +105,14 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
         // runs while sw_en is high and falls back to zero within a few ns after it
         I(age, vss) <+ 1e-9 * ddt(V(age, vss)) - on + (1 - on) * V(age, vss);
 
-        // TRISE FROM THE DAC LAW
+        // TRISE FROM THE DAC LAW, THEN THE BYPASS HOLD
         width = (w_min + w_code / (16 - code)) * (1 + (guard_ratio - 1) * guard_on);
-        trise = on * `step(width * 1e9 - V(age, vss), 0.05);
+        closed = on * `step((width + hold) * 1e9 - V(age, vss), 0.05);
 
         // GATE ERROR
-        // normalised to the full bias, 1 when off: fast while trise is high, RB C after it,
-        // and back to 1 with RB C while sw_en is low
-        rate = trise / tau_fast + (1 - trise) / tau_slow;
+        // normalised to the full bias, 1 when off: fast while the switches are closed, RB C after
+        // them, and back to 1 with RB C while sw_en is low
+        rate = closed / tau_fast + (1 - closed) / tau_slow;
         I(error, vss) <+ 1e-9 * ddt(V(error, vss)) + 1e-9 * (on * rate * V(error, vss)
                          - (1 - on) * (1 - V(error, vss)) / tau_slow);
         gate_error = vb1 * V(error, vss);
