@@ -53,7 +53,8 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
 
     // SETTLING
     // The switches stay closed for the trise width w plus the bypass hold, so the drain error at
-    // the strobe is gm_rl vb1 exp(-(w + hold)/tau_fast - (t_strobe - w - hold)/tau_slow) and
+    // the strobe (t_strobe, 15 ns after sw_en) is gm_rl vb1 exp(-(w + hold)/tau_fast
+    // - (t_strobe - w - hold)/tau_slow), and
     // calibration passes from w_need = (ln(gm_rl vb1 / delta) - t_strobe / tau_slow)
     // / (1 / tau_fast - 1 / tau_slow) - hold. The needed code is the least code whose width
     // w_min + w_code / (16 - code) reaches w_need; above the code 15 width none passes.
@@ -102,8 +103,9 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
         I(gate2, vss) <+ V(gate2, vss) / r_b2 + c_g2 * ddt(V(gate2, vss));
 
         // WAKE-UP CLOCK, IN NS
-        // runs while sw_en is high and falls back to zero within a few ns after it
-        I(age, vss) <+ 1e-9 * ddt(V(age, vss)) - on + (1 - on) * V(age, vss);
+        // runs while sw_en is high and falls back to zero within a few ns after it. The small
+        // leak gives it an operating point with sw_en high (10 us, long settled).
+        I(age, vss) <+ 1e-9 * ddt(V(age, vss)) - on + (1 - on + 1e-4) * V(age, vss);
 
         // TRISE FROM THE DAC LAW, THEN THE BYPASS HOLD
         width = (w_min + w_code / (16 - code)) * (1 + (guard_ratio - 1) * guard_on);
@@ -127,7 +129,7 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
         // COMPARATOR, HELD ON STROBE
         // tracks the decision for t_track after strobe rises, then holds it until the next strobe
         I(strobe_age, vss) <+ 1e-9 * ddt(V(strobe_age, vss)) - strobe_on
-                              + (1 - strobe_on) * V(strobe_age, vss);
+                              + (1 - strobe_on + 1e-4) * V(strobe_age, vss);
         track = strobe_on * `step(t_track * 1e9 - V(strobe_age, vss), 0.02);
         decide = rep_on * on * `step(delta - drain_error, 1e-3);
         I(held, vss) <+ 1e-12 * ddt(V(held, vss)) + 1e-12 * V(held, vss)
