@@ -4,9 +4,10 @@ BUILD := build
 VVP := $(BUILD)/rtl/cal_sar.vvp
 STAT := $(BUILD)/rtl/cal_sar_stat.json
 TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CORES ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model gmid layout layout-plot test unit signoff wake wake-strong crossings pending clean
+.PHONY: all rtl model model-sweep gmid layout layout-plot test unit signoff wake wake-strong crossings pending clean
 
 all: rtl
 
@@ -31,6 +32,14 @@ model: $(OSDI)
 $(OSDI): model/komgatelna.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# MODEL SWEEP, RECORDED IN DOC/MODEL_RECORDS.MD
+# the model bench fits each corner, then the model runs all 16 codes with that corner's card
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+model-sweep: rtl layout model
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j $(CORES) \
+	  --out $(BUILD)/model-sweep
+	$(PYTHON) model/sweep.py $(BUILD)/model-sweep/spec/model doc/model_sweep.png
 
 # GM/ID CURVES
 gmid:
@@ -81,7 +90,6 @@ wake-strong: rtl
 # CROSSINGS, RECORDED IN DOC/CROSSINGS.MD
 # each block's shortest bench at the corners of char/crossings.toml, outside CI
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
-CORES ?= 8
 crossings: rtl layout
 	signoff sim char/crossings.toml ac noise stab startup pulse comp replica \
 	  --corner $(CROSSING_CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/crossings

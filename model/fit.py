@@ -584,12 +584,13 @@ def read_wave_columns(path, count):
 
 
 def needed_code(params):
-    """Least code whose width passes at the strobe, from the model's own law; 16 for none."""
+    """Least code whose drain error at the strobe is within delta, by the model's own law with
+    the drain error taken as small; 16 for none."""
     gain = params["gm_rl"] * params["vb1"]
-    fast, slow = 1 / params["tau_fast"], 1 / params["tau_slow"]
-    need = (math.log(gain / params["delta"]) - T_STROBE * slow) / (fast - slow) - params["hold"]
     for code in range(16):
-        if params["w_min"] + params["w_code"] / (16 - code) >= need:
+        closed = min(params["w_min"] + params["w_code"] / (16 - code) + params["hold"], T_STROBE)
+        exponent = closed / params["tau_fast"] + (T_STROBE - closed) / params["tau_slow"]
+        if gain * math.exp(-exponent) <= params["delta"]:
             return code
     return 16
 

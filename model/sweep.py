@@ -2,17 +2,19 @@
 """Settling against code from the Verilog-A model, with each corner's fitted parameters."""
 
 import pathlib
+import re
 import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from fit import OSDI, T_STROBE, FitError, figures  # noqa: E402
+from fit import OSDI, T_STROBE, FitError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SUPPLY = {"tt": 1.8, "ss_cold": 1.71, "ss_hot": 1.71, "ff_cold": 1.89, "ff_hot": 1.89}
 BAND_V = 0.015
+SWEEP_LINE = re.compile(r"^sweep (\S+) (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
 START = 10e-9
 
 
@@ -64,8 +66,7 @@ repeat 2
     let outside = (abs(v(rf_out) - final) gt {BAND_V:g}) * (time gt {START:g})
     let settle = (vecmax(outside * time) - {START:g}) * 1e9
     let passed = v(pass)[length(v(pass)) - 1] gt vhalf
-    echo "settle_g$&gd""_c$&code = $&settle"
-    echo "pass_g$&gd""_c$&code = $&passed"
+    echo "sweep $&gd $&code $&settle $&passed"
     destroy all
     let code = code + 1
   end
@@ -87,12 +88,12 @@ def run_corner(folder, corner):
     result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (work / "sweep.sp.log").write_text(log)
-    found = figures(log)
-    try:
-        settle = [found[f"settle_g1_c{code}"] for code in range(16)]
-        passed = [int(found[f"pass_g0_c{code}"]) for code in range(16)]
-    except KeyError:
-        raise FitError(f"ngspice failed on the sweep at {corner}, see {work / 'sweep.sp.log'}") from None
+    rows = {(int(guard), int(code)): (float(settle), int(float(passed)))
+            for guard, code, settle, passed in SWEEP_LINE.findall(log)}
+    if result.returncode != 0 or len(rows) != 32:
+        raise FitError(f"ngspice failed on the sweep at {corner}, see {work / 'sweep.sp.log'}")
+    settle = [rows[(1, code)][0] for code in range(16)]
+    passed = [rows[(0, code)][1] for code in range(16)]
     return settle, passed
 
 
