@@ -179,6 +179,33 @@ These notes come from drawing the core and simulating its extracted netlist in e
   instead of 4 um: 12 and 14 ps at ss_hot and -6 and -11 ps at ff_cold with a 5 ps step, and
   17.3 ps (ss_hot) and 15.8 ps (ff_cold) as the startup bench reads them.
 
+## Model
+
+These notes come from the Verilog-A model and its fit (`model/fit.py`, the model bench), always
+against the extracted core.
+
+- **Model gain 0.58 dB above the transistors at tt.** The follower's gain and output resistance
+  came from kit devices at its bias, without the core's wiring. A stage check on the afe showed
+  out over gate2 at 0.762 against 0.795 in that block: the wiring ties out to the follower's drain
+  node (23 fF), which then moves 15% of gate2. Fix: the Cc2 divider and the follower are taken from
+  the extracted core at its bias with the drain driven, and the follower's gain is set so that its
+  loaded gain matches. gain_err_db is now 0.07 dB at tt and 0.06 to 0.08 dB at the five corners.
+- **Model gain of -14.5 dB at ff_cold (an error of 30 dB).** The wake-up clock's equation had no
+  operating point with sw_en fully high, so ngspice found a singular matrix at that node and the
+  model's .ac ran from a failed point. tt got through only because tanh stops just short of 1.
+  Fix: a leak that puts the clock at 10 us in the operating point, which moves it by 0.03 ns over
+  a 25 ns slot start.
+- **The model's needed code is higher than the one calibration finds on transistors.** The model
+  gives 13 at tt, 13 at ss_hot and ff_cold, 5 at ff_hot and none at ss_cold, against 9 at tt and
+  3 to 12 over the corners in the wake bench. tau_fast is fitted so that the model's drain reaches
+  delta when the block's drain does with trise and bypass held high from sw_en (2.8 ns at tt), so
+  it holds the reference's start. After the switches open the model decays with RB C alone
+  (17 ns at tt), while the transistors' drain still gains on its own bias in the first nanoseconds.
+  The law stays first order, as asked, and the sweep in `doc/model_records.md` says so.
+- **First fault aimed at model_width_c8 was too weak.** Five of the ten DAC diode units left out
+  moved the code 8 width from 3.58 to only 2.15 ns at ss_hot, 2% below the 2.2 ns bound. The
+  fault is now the reference resistor drawn 2.2 um long instead of 22 um, which gives 1.24 ns.
+
 ## Open
 
 - **Calibration at 105 C used at -40 C (wake_cross).** With the DAC's own temperature-flat
