@@ -1,8 +1,7 @@
-// Behavioural model of the komgatelna front end: RF path, wake-up settling and calibration decision.
 `include "constants.vams"
 `include "disciplines.vams"
 
-// smooth 0 to 1 step, about 90% of it within two widths of the centre
+// smooth 0 to 1 step, 96% of it within two widths either side of the centre
 `define step(x, width) (0.5 * (1.0 + tanh((x) / (width))))
 
 module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code2, code3,
