@@ -76,3 +76,6 @@ moves over the corners, not the code that calibration will find.
 The logic bench sets the code that passes by overriding the settling parameters of the model
 card. The comment beside them in the model gives the law: a trial passes when the drain error at
 the strobe, gm_rl vb1 exp(-(w + hold)/tau_fast - (15 ns - w - hold)/tau_slow), is within delta.
+With cal_sar through d_cosim in front of the model and the tt card, calibration applies code 13,
+the code the law predicts. With tau_fast overridden to 2.1 ns it applies code 9, again as
+predicted (run folder `/work/run-model/cosim`, no kit cells between the logic and the model).
