@@ -7,8 +7,8 @@ TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= 8
 
-.PHONY: all rtl gmid layout layout-plot test unit signoff wake wake-strong crossings datasheet \
-  pending clean
+.PHONY: all rtl model model-sweep gmid layout layout-plot test unit signoff wake wake-strong \
+  crossings datasheet pending clean
 
 all: rtl
 
@@ -25,6 +25,22 @@ $(STAT): rtl/cal_sar.sv
 	yosys -q -p "read_verilog -sv rtl/cal_sar.sv; synth -top cal_sar; \
 	  dfflibmap -liberty $(TT_LIB); abc -liberty $(TT_LIB); opt_clean; \
 	  tee -q -o $@ stat -json" > $(BUILD)/rtl/synth.log
+
+# VERILOG-A MODEL
+OSDI := $(BUILD)/model/komgatelna.osdi
+model: $(OSDI)
+
+$(OSDI): model/komgatelna.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# MODEL SWEEP, RECORDED IN DOC/MODEL_RECORDS.MD
+# the model bench fits each corner, then the model runs all 16 codes with that corner's card
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+model-sweep: rtl layout model
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j $(CORES) \
+	  --out $(BUILD)/model-sweep
+	$(PYTHON) model/sweep.py $(BUILD)/model-sweep/spec/model doc/model_sweep.png
 
 # GM/ID CURVES
 gmid:
@@ -46,7 +62,7 @@ layout-plot: layout
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
