@@ -6,7 +6,7 @@ STAT := $(BUILD)/rtl/cal_sar_stat.json
 TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model gmid layout layout-plot test unit signoff wake wake-strong crossings pending clean
+.PHONY: all rtl model flow logic cal-records gmid layout layout-plot test unit signoff wake wake-strong crossings pending clean
 
 all: rtl
 
@@ -31,6 +31,14 @@ model: $(OSDI)
 $(OSDI): model/komgatelna.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# LOGIC BENCH AND FLOW
+# Each bench builds its own simulation images and runs the stock flow in its own folder.
+logic:
+	signoff sim $(CONFIG) logic --out $(BUILD)/logic
+
+flow:
+	signoff sim $(CONFIG) flow --out $(BUILD)/flow
 
 # GM/ID CURVES
 gmid:

@@ -179,6 +179,28 @@ These notes come from drawing the core and simulating its extracted netlist in e
   instead of 4 um: 12 and 14 ps at ss_hot and -6 and -11 ps at ff_cold with a 5 ps step, and
   17.3 ps (ss_hot) and 15.8 ps (ff_cold) as the startup bench reads them.
 
+## Logic and flow
+
+Figures here come from the RTL (Icarus, or d_cosim against the Verilog-A model) and from the
+routed block of the stock OpenROAD flow.
+
+- **The reset test counted sw_en as unknown.** The test left sw unknown for the whole first
+  calibration, and once cal_done rises sw_en passes sw straight through, so sw_en went X with
+  it. That is the intended behaviour, not a reset fault. Fix: sw stays unknown only until the
+  last trial has ended. A copy of the SAR without the reset of cal_fail gives x_outputs = 1, so
+  the test still sees a missing reset.
+- **Needed code 15 could not be set with the model's default width law.** Codes 14 and 15 give
+  22 and 42 ns of trise, both past the 15 ns strobe, so the comparator sees the same drain at
+  both. Fix: the cases for codes 14 and 15 run the model with w_code = 8 ns (6 and 10 ns of
+  trise), and tau_fast puts the needed width halfway between the two codes' widths.
+- **Slow Liberty view.** On the same routed block the setup slack was 1.14 ns with
+  ss_100C_1v60 and 0.92 ns with ss_n40C_1v60, so at 1.60 V the cold view is the slower one; hold
+  slack was 0.209 ns with ff_n40C_1v95 and 0.224 ns with ff_100C_1v95. The flow runs with
+  ss_n40C_1v60 and ff_n40C_1v95. The worst setup path is strobe, launched on the falling edge
+  and timed to the next rising edge with 2 ns of output delay.
+- **Planted fault sar_applies_failing_code.** With the patch, the logic bench applies code 8
+  where code 9 is needed and code 14 where 15 is needed: failures = 2 (x_outputs = 0).
+
 ## Open
 
 - **Calibration at 105 C used at -40 C (wake_cross).** With the DAC's own temperature-flat
