@@ -40,6 +40,11 @@ logic:
 flow:
 	signoff sim $(CONFIG) flow --out $(BUILD)/flow
 
+# CALIBRATION RECORDS, IN DOC/CALIBRATION_RECORDS.MD
+# the model bench fits the model at each corner, then cal_sar calibrates against it
+cal-records: model
+	$(PYTHON) scripts/cal_records.py --out $(BUILD)/cal-records
+
 # GM/ID CURVES
 gmid:
 	mkdir -p $(BUILD)/char

@@ -91,11 +91,26 @@ def expected_search(needed):
 
 
 # DECK
-def deck(vvp, osdi, card, parameters):
+def card_model_name(card):
+    """Name of the one .model card of a fitted model, which the instance must use."""
+    try:
+        text = pathlib.Path(card).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {card}: {error}") from None
+    names = re.findall(r"^\s*\.model\s+(\S+)\s+komgatelna_model\b", text,
+                       re.MULTILINE | re.IGNORECASE)
+    if len(names) != 1:
+        raise BenchError(f"{card}: {len(names)} komgatelna_model cards, expected one")
+    return names[0]
+
+
+def deck(vvp, card, parameters):
     if card is None:
         overrides = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+        model_name = "front"
         model = f".model front komgatelna_model {overrides}"
     else:
+        model_name = card_model_name(card)
         model = f".include {card}"
     saved = " ".join(f"v({name})" for name in SIGNALS)
     return f"""\
@@ -135,7 +150,7 @@ aout [sw_en_d rep_en_d strobe_d code0_d code1_d code2_d code3_d guard_d cal_done
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
 
 * FRONT END MODEL
-nfront rf_in rf_out sw_en rep_en strobe code0 code1 code2 code3 guard pass vdd 0 front
+nfront rf_in rf_out sw_en rep_en strobe code0 code1 code2 code3 guard pass vdd 0 {model_name}
 {model}
 rsource rf_in 0 50
 rmixer rf_out 0 5k
@@ -292,12 +307,15 @@ def write_spiceinit(folder, osdi):
         f"set ngbehavior=hsa\nset num_threads=1\nosdi {osdi}\n")
 
 
-def run_case(folder, vvp, osdi, needed, card=None):
+def run_case(folder, vvp, osdi, needed=None, card=None):
+    """One calibration: the needed code set through the model's parameters, or the model as a
+    fitted card gives it."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(vvp, folder / "cal_sar.vvp")
-    waves = simulate_with_model(folder, osdi, deck("cal_sar.vvp", osdi, card,
-                                                   case_parameters(needed)))
-    return read_calibration(waves)
+    parameters = case_parameters(needed) if card is None else {}
+    waves = simulate_with_model(folder, osdi, deck("cal_sar.vvp", card, parameters))
+    trials, state = read_calibration(waves)
+    return trials, state, waves
 
 
 def simulate_with_model(folder, osdi, text):
@@ -329,7 +347,7 @@ def main(argv):
         vvp, osdi = build(folder)
         failures = []
         for needed in NEEDED:
-            trials, state = run_case(folder / f"needed_{needed}", vvp, osdi, needed)
+            trials, state, _ = run_case(folder / f"needed_{needed}", vvp, osdi, needed)
             problems = check(needed, trials, state)
             failures += problems
             print(f"needed {needed if needed < 16 else 'none'}: trials {describe(trials)}, "
