@@ -198,9 +198,9 @@ routed block of the stock OpenROAD flow.
   slack was 0.209 ns with ff_n40C_1v95 and 0.224 ns with ff_100C_1v95. The flow runs with
   ss_n40C_1v60 and ff_n40C_1v95. The worst setup path is strobe, launched on the falling edge
   and timed to the next rising edge with 2 ns of output delay.
-- **Routed block as it stands.** 149 cells and 46 taps on a 60 um by 60 um core, 0 routing violations,
-  0 antenna nets, 0 unrouted nets; worst setup slack 0.891 ns (slow), worst hold slack 0.203 ns
-  (fast), with 82 s of user CPU time for the whole flow on one thread. No attempt missed.
+- **Routed block as it stands.** 149 cells and 46 taps on a 60 um by 60 um core, 0 routing
+  violations, 0 antenna nets, 0 unrouted nets; worst setup slack 0.891 ns (slow), worst hold slack
+  0.203 ns (fast), with 82 s of user CPU time for the whole flow on one thread. No attempt missed.
 - **Planted fault sar_applies_failing_code.** With the patch, the logic bench applies code 8
   where code 9 is needed and code 14 where 15 is needed: failures = 2 (x_outputs = 0).
 
