@@ -27,8 +27,9 @@ STEP = 0.1e-9
 SIGNALS = ["clk_raw", "clk", "sw", "sw_en", "rep_en", "strobe", "code0", "code1", "code2",
            "code3", "guard", "cal_done", "cal_fail", "pass"]
 
-# Model defaults behind the needed code: the drain error at the strobe falls as
-# exp(-w / tau_fast - (t_strobe - w) / tau_slow), and passes below delta.
+# Settling law set on the model for every case, whatever its fitted defaults: with no bypass
+# hold the drain error at the strobe falls as exp(-w / tau_fast - (t_strobe - w) / tau_slow),
+# and passes below delta.
 GM_RL, VB1, VD, DELTA = 6.0, 0.8, 1.26, 0.05
 W_MIN, W_CODE = 2e-9, 40e-9
 TAU_SLOW, T_STROBE = 35e-9, 15e-9
@@ -67,7 +68,17 @@ def case_parameters(needed):
         w_min, w_code = 2e-9, 8e-9
     else:
         w_min, w_code = W_MIN, W_CODE
-    return {"w_min": w_min, "w_code": w_code, "tau_fast": tau_fast_for(needed, w_min, w_code)}
+    return {"gm_rl": GM_RL, "vb1": VB1, "vd": VD, "delta": DELTA, "hold": 0.0,
+            "tau_slow": TAU_SLOW, "w_min": w_min, "w_code": w_code,
+            "tau_fast": tau_fast_for(needed, w_min, w_code)}
+
+
+def model_parameters():
+    try:
+        text = MODEL.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {MODEL}: {error}") from None
+    return set(re.findall(r"^\s*parameter\s+real\s+(\w+)", text, re.MULTILINE))
 
 
 # WHAT THE SAR MUST DO
@@ -313,6 +324,9 @@ def run_case(folder, vvp, osdi, needed=None, card=None):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(vvp, folder / "cal_sar.vvp")
     parameters = case_parameters(needed) if card is None else {}
+    unknown = sorted(set(parameters) - model_parameters())
+    if unknown:
+        raise BenchError(f"the model has no parameter {' '.join(unknown)}")
     waves = simulate_with_model(folder, osdi, deck("cal_sar.vvp", card, parameters))
     trials, state = read_calibration(waves)
     return trials, state, waves
