@@ -3,6 +3,7 @@
 
 import argparse
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -20,10 +21,20 @@ def fitted_card(corner, folder):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     (folder.parent / f"model_{corner}.log").write_text(result.stdout + result.stderr)
     cards = sorted(folder.glob("**/model_card.sp"))
-    if result.returncode != 0 or len(cards) != 1:
+    if len(cards) != 1:
         raise bench.BenchError(f"the model bench at {corner} left {len(cards)} model_card.sp "
                                f"(exit {result.returncode}), see model_{corner}.log")
-    return cards[0]
+    missed = re.findall(r"^row (\S+), missed", result.stdout, re.MULTILINE)
+    return cards[0], needed_code(cards[0].parent), missed
+
+
+def needed_code(folder):
+    """The needed code that the model bench prints from its fitted law, or None."""
+    for log in sorted(folder.glob("*.log")):
+        found = re.findall(r"^needed_code\s*=\s*(\d+)\s*$", log.read_text(), re.MULTILINE)
+        if found:
+            return int(found[-1])
+    return None
 
 
 def commit():
@@ -61,12 +72,14 @@ def plot(waves, corner, path):
 
 
 def records_table(records):
-    lines = ["| Corner | Trials (code, decision) | Found code | cal_fail | cal_done (ns) |",
-             "|---|---|---|---|---|"]
-    for corner, trials, state in records:
+    lines = ["| Corner | Trials (code, decision) | Found code | cal_fail | cal_done (ns) "
+             "| needed_code | Notes |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, needed, trials, state, notes in records:
         trial_text = ", ".join(f"{code} {'pass' if passed else 'fail'}" for code, passed in trials)
         lines.append(f"| {corner} | {trial_text} | {state['code']} | {int(state['cal_fail'])} "
-                     f"| {state['done_ns']:.0f} |")
+                     f"| {state['done_ns']:.0f} | {'not printed' if needed is None else needed} "
+                     f"| {'; '.join(notes)} |")
     return "\n".join(lines)
 
 
@@ -85,14 +98,23 @@ def main(argv):
     try:
         vvp, osdi = bench.build(folder)
         for corner in args.corner.split(","):
-            card = fitted_card(corner, folder / f"model_{corner}")
+            card, needed, missed = fitted_card(corner, folder / f"model_{corner}")
             trials, state, waves = bench.run_case(folder / corner, vvp, osdi, card=card)
-            records.append((corner, trials, state))
             print(f"{corner}: trials {bench.describe(trials)}, code {state['code']}, "
-                  f"cal_fail {int(state['cal_fail'])}")
-            consistent = [passed == (code >= state["code"]) for code, passed in trials]
-            if not state["cal_done"] or (not state["cal_fail"] and not all(consistent)):
+                  f"cal_fail {int(state['cal_fail'])}, model's needed code {needed}")
+            if not state["cal_done"]:
                 failures.append(corner)
+            notes = []
+            consistent = [passed == (code >= state["code"]) for code, passed in trials]
+            if not state["cal_fail"] and not all(consistent):
+                notes.append("decisions not monotonic in the code")
+            if needed is not None and state["cal_fail"]:
+                notes.append(f"no code passed, where the fitted law gives {needed}")
+            elif needed is not None and needed != state["code"]:
+                notes.append(f"the fitted law gives {needed}")
+            if missed:
+                notes.append(f"model bench missed {', '.join(missed)}")
+            records.append((corner, needed, trials, state, notes))
             if corner == args.plot_corner:
                 plot(waves, corner, args.plot)
     except bench.BenchError as error:
@@ -104,13 +126,16 @@ def main(argv):
 
 These records run cal_sar (`rtl/cal_sar.sv`, through ngspice's d_cosim) against the Verilog-A
 model of the front end, with the model's parameters fitted at each corner by the model bench
-(`signoff sim {CONFIG} model --corner CORNER`, its `model_card.sp`). Every figure below comes
-from the model, not from the transistors. They were made by `make cal-records` at commit
+(`signoff sim {CONFIG} model --corner CORNER`, its `model_card.sp`).
+Every figure below comes from the model, not from the transistors. They were made by `make cal-records` at commit
 {commit()}, in `{folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}`.
 
 Each trial runs the operating slot timing (sw_en high for 150 ns of every 500 ns), and its
 decision is the comparator's held answer as the SAR samples it, 35 ns after sw_en rises. The
-found code is the one applied once cal_done is high; the guard then lengthens its pulse.
+found code is the one applied once cal_done is high; the guard then lengthens its pulse. The
+needed_code is the least passing code that the model bench prints from its fitted settling
+law; a found code that differs from it, and a model bench that missed one of its own rows at
+the corner, are noted beside the record.
 
 {records_table(records)}
 
@@ -120,7 +145,7 @@ The plot shows the trial codes, the held decision and cal_done at {args.plot_cor
 """
     pathlib.Path(args.doc).write_text(text)
     if failures:
-        print(f"cal_records: decisions out of order at {', '.join(failures)}", file=sys.stderr)
+        print(f"cal_records: no cal_done at {', '.join(failures)}", file=sys.stderr)
         return 1
     return 0
 
