@@ -71,6 +71,10 @@ def plot(waves, corner, path):
     plt.close(figure)
 
 
+def code_name(code):
+    return "none" if code >= 16 else str(code)
+
+
 def records_table(records):
     lines = ["| Corner | Trials (code, decision) | Found code | cal_fail | cal_done (ns) "
              "| needed_code | Notes |",
@@ -78,7 +82,7 @@ def records_table(records):
     for corner, needed, trials, state, notes in records:
         trial_text = ", ".join(f"{code} {'pass' if passed else 'fail'}" for code, passed in trials)
         lines.append(f"| {corner} | {trial_text} | {state['code']} | {int(state['cal_fail'])} "
-                     f"| {state['done_ns']:.0f} | {'not printed' if needed is None else needed} "
+                     f"| {state['done_ns']:.0f} | {'not printed' if needed is None else code_name(needed)} "
                      f"| {'; '.join(notes)} |")
     return "\n".join(lines)
 
@@ -108,10 +112,9 @@ def main(argv):
             consistent = [passed == (code >= state["code"]) for code, passed in trials]
             if not state["cal_fail"] and not all(consistent):
                 notes.append("decisions not monotonic in the code")
-            if needed is not None and state["cal_fail"]:
-                notes.append(f"no code passed, where the fitted law gives {needed}")
-            elif needed is not None and needed != state["code"]:
-                notes.append(f"the fitted law gives {needed}")
+            found = 16 if state["cal_fail"] else state["code"]
+            if needed is not None and needed != found:
+                notes.append(f"the fitted law gives {code_name(needed)}")
             if missed:
                 notes.append(f"model bench missed {', '.join(missed)}")
             records.append((corner, needed, trials, state, notes))
@@ -134,7 +137,7 @@ Each trial runs the operating slot timing (sw_en high for 150 ns of every 500 ns
 decision is the comparator's held answer as the SAR samples it, 35 ns after sw_en rises. The
 found code is the one applied once cal_done is high; the guard then lengthens its pulse. The
 needed_code is the least passing code that the model bench prints from its fitted settling
-law; a found code that differs from it, and a model bench that missed one of its own rows at
+law (none where even code 15 fails, so cal_fail must rise); a found code that differs from it, and a model bench that missed one of its own rows at
 the corner, are noted beside the record.
 
 {records_table(records)}
