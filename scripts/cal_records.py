@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import textwrap
 
 import logic_bench as bench
 
@@ -69,6 +70,17 @@ def plot(waves, corner, path):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def wrap(text):
+    """Paragraphs filled to 100 columns; tables, images and headings as written."""
+    blocks = []
+    for block in text.split("\n\n"):
+        if block.lstrip().startswith(("|", "!", "#")):
+            blocks.append(block.strip("\n"))
+        else:
+            blocks.append(textwrap.fill(" ".join(block.split()), 100))
+    return "\n\n".join(blocks) + "\n"
 
 
 def code_name(code):
@@ -146,7 +158,7 @@ the corner, are noted beside the record.
 
 The plot shows the trial codes, the held decision and cal_done at {args.plot_corner}.
 """
-    pathlib.Path(args.doc).write_text(text)
+    pathlib.Path(args.doc).write_text(wrap(text))
     if failures:
         print(f"cal_records: no cal_done at {', '.join(failures)}", file=sys.stderr)
         return 1
