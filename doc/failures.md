@@ -228,6 +228,13 @@ routed block of the stock OpenROAD flow.
 - **Routed block as it stands.** 149 cells and 46 taps on a 60 um by 60 um core, 0 routing
   violations, 0 antenna nets, 0 unrouted nets; worst setup slack 0.891 ns (slow), worst hold slack
   0.203 ns (fast), with 82 s of user CPU time for the whole flow on one thread. No attempt missed.
+- **Calibration records against the fitted model differ from the transistors.** With each corner's
+  model card, cal_sar finds code 13 at tt, ss_hot and ff_cold, 5 at ff_hot, and no code at ss_cold
+  (cal_fail, code 15 applied). Each agrees with the needed code that the model bench prints from its
+  fitted law, so the SAR and its d_cosim harness do what the law asks. The wake bench on the
+  transistors (extracted core) finds 9 at tt and 3 to 12 over the corners, so the fitted settling
+  law asks for longer pulses than the circuit needs, most at ss_cold. This is left to the model's
+  fit; the records say that their figures come from the model.
 - **Planted fault sar_applies_failing_code.** With the patch, the logic bench applies code 8
   where code 9 is needed and code 14 where 15 is needed: failures = 2 (x_outputs = 0).
 
