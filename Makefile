@@ -7,8 +7,8 @@ TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= 8
 
-.PHONY: all rtl model model-sweep gmid layout layout-plot test unit signoff wake wake-strong \
-  crossings datasheet pending clean
+.PHONY: all rtl model model-sweep flow logic cal-records gmid layout layout-plot test unit \
+  signoff wake wake-strong crossings datasheet pending clean
 
 all: rtl
 
@@ -33,6 +33,19 @@ model: $(OSDI)
 $(OSDI): model/komgatelna.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# LOGIC BENCH AND FLOW
+# Each bench builds its own simulation images and runs the stock flow in its own folder.
+logic:
+	signoff sim $(CONFIG) logic --out $(BUILD)/logic
+
+flow:
+	signoff sim $(CONFIG) flow --out $(BUILD)/flow
+
+# CALIBRATION RECORDS, IN DOC/CALIBRATION_RECORDS.MD
+# the model bench fits the model at each corner, then cal_sar calibrates against it
+cal-records: rtl layout model
+	$(PYTHON) scripts/cal_records.py --out $(BUILD)/cal-records
 
 # MODEL SWEEP, RECORDED IN DOC/MODEL_RECORDS.MD
 # the model bench fits each corner, then the model runs all 16 codes with that corner's card
