@@ -33,6 +33,8 @@ ROWS = [
     ("replica_delta", "Replica level above the LNA drain, before calibration"),
     ("replica_sigma", "Replica level sigma, before calibration"),
     ("cf_fringe", "Extracted fringe capacitance across Cf"),
+    ("model_gain", "Verilog-A model against the transistors, Gv at 2.44 GHz"),
+    ("model_width_c8", "Verilog-A model, trise width at code 8 (fitted DAC law)"),
 ]
 
 

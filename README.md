@@ -112,13 +112,23 @@ Runs kept out of CI, with their results recorded here or in `doc/`:
 | `make wake-strong` | the wake bench at -20 dBm at tt and ss_cold, then calibration at -20 dBm and operation at -40 dBm |
 | `make crossings` | each block's shortest bench at four crossing corners (`doc/crossings.md`) |
 | `make gmid` | the gm/ID curves (`doc/gmid.png`) |
+| `make model-sweep` | the model fitted at the five corners, settling at all 16 codes (`doc/model_records.md`, `doc/model_sweep.png`) |
+| `make cal-records` | cal_sar through d_cosim against the model fitted at each corner, every trial (`doc/calibration_records.md`) |
+| `make datasheet` | the ac and noise sweeps at five corners and a wake run at tt for the datasheet plots |
+
+The model, the logic bench and the flow also build and run alone: `make model` compiles
+`model/komgatelna.va` with OpenVAF into `build/model/`, `make logic` runs the logic bench and `make
+flow` the OpenROAD flow.
 
 ## Tools
 
 - `signoff`, the project's sign-off command, installed on the machine. Its last line is the
   verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the
   pending list.
-- ngspice 45 with d_cosim and the Icarus shim (ivlng), Icarus Verilog, Yosys.
+- ngspice 45 with d_cosim and the Icarus shim (ivlng), Icarus Verilog, Yosys, and OpenVAF for the
+  Verilog-A model (loaded with `pre_osdi`).
+- OpenROAD with the kit's stock flow (OpenROAD-flow-scripts) under `FLOW_HOME`, platform sky130hd,
+  for the calibration logic. Its `make lvs` is not used.
 - The SKY130 PDK under `PDK_ROOT` (sky130_fd_pr devices, sky130_fd_sc_hd cells and Liberty).
 - Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`).
 - KLayout's Python module (`PYTHON_EXE`) for the core layout script; `signoff` runs the kit's
@@ -134,6 +144,8 @@ Runs kept out of CI, with their results recorded here or in `doc/`:
 | `scripts/` | measurement code (numpy, scipy) and the gm/ID plot |
 | `char/` | the gm/ID characterisation deck (`make gmid`) and the crossing corners (`make crossings`) |
 | `layout/` | `core.py`, the klayout.db script that draws the core (`make layout`), and `render.py` for its plot |
+| `model/` | the Verilog-A model (`komgatelna.va`), its fit from block simulations (`fit.py`, the `model` bench) and the settling sweep (`sweep.py`) |
+| `flow/` | the OpenROAD configuration, constraints and script for cal_sar (the `flow` bench) |
 | `tests/` | unit tests, `cases/` (inputs written here), `fixtures/`, `faults/` |
 | `signoff/` | configuration, the copy of the locked limits, `pending` |
-| `doc/` | design review table, failure notes, the crossing corners (`crossings.md`), `core.png` (the core layout, written by `make layout-plot`) and `gmid.png` (gm/ID curves of nfet_01v8, written by `make gmid`) |
+| `doc/` | the datasheet (`datasheet.md` and its plots), design review table, failure notes, the crossing corners (`crossings.md`), the model's records (`model_records.md`, `calibration_records.md`), `core.png` (the core layout, written by `make layout-plot`) and `gmid.png` (gm/ID curves of nfet_01v8, written by `make gmid`) |
