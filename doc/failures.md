@@ -151,6 +151,13 @@ corner.
   Fix of the figure: the lowest single-level intercept over -40, -35 and -30 dBm and both
   sidebands, with the slopes reported, so the figure cannot be optimistic.
 
+- **The startup bench read the switch edges up to 14 ps off.** Its 100 ps step cap with the default
+  trtol left the truncation error loose on the 50 ps edges (trise skew -8.8 ps at tt, against
+  +5.8 ps with trtol=1), and the cap made the 10 us off time most of the run. Fix: trtol=1 and
+  reltol=1e-4 with a 1 ns cap, which match a 100 ps cap at that bound within 0.1 ps and 0.01 mV at
+  tt in a fifth of the CPU time (51 s against 270 s, extracted core). gate1_strobe_mismatch then
+  reads 5 of 10 samples outside 1.5 mV, where it read 4.
+
 ## Core layout and extraction
 
 These notes come from drawing the core and simulating its extracted netlist in every bench.
