@@ -21,6 +21,11 @@ F_RF = 2.44e9
 OMEGA = 2 * math.pi * F_RF
 T_STROBE = 15e-9
 WIDTH_CODES = (0, 4, 8, 12, 15)
+OPENING_CODES = tuple(range(15))
+OPEN_SETTLE = 0.3e-9                 # drain read this long after bypass falls, past its kick
+OPEN_BAND = (10e-3, 0.7)             # drain errors fitted: above the boost offset, below the tanh knee
+DECAY_BAND = (20e-3, 0.5)
+DECAY_WINDOW = 8e-9
 MIXER = (200e-15, 5e3)
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b", re.MULTILINE)
 VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.MULTILINE)
@@ -308,57 +313,9 @@ echo "zp_im = $&zp_im"
 """
 
 
-# GATE SETTLING
-# trise and bypass held high from sw_en, then held low: the drain's approach in each case
-def settle_deck(header, netlist, high):
-    level = "{vdd}" if high else "0"
-    level_b = "0" if high else "{vdd}"
-    stop = 40e-9 if high else 250e-9
-    return head(header, netlist, "model fit: gate settling") + f"""
-vvdd vdd 0 {{vdd}}
-vsw sw_src 0 pwl(0 0 2n 0 2.1n {{vdd}})
-rsw sw_src sw_en 100
-vtr trise 0 {level}
-vtrb trise_b 0 {level_b}
-vbp bypass 0 {level}
-vbpb bypass_b 0 {level_b}
-xdrivers sw_en en en_b vdd 0 drivers
-xbias en en_b trise trise_b vb1 vb2 vbsink vdd 0 bias
-xcore pad out drain vb1 vb2 vbsink en_b bypass bypass_b vdd 0 core
-rpad pad 0 50
-cmix out 0 200f
-rmix out 0 5k
-.control
-set num_threads=1
-save v(sw_en) v(drain)
-tran 50p {stop:g} uic
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-let sw = v(sw_en)
-let drain = v(drain)
-wrdata settle_{'high' if high else 'low'}.txt sw drain
-.endc
-.end
-"""
-
-
 # TRISE WIDTH AGAINST CODE
 # pulse generator and DAC on the bias block and the core, their real loads
-def width_deck(header, netlist, codes):
-    runs = []
-    for code, guard in codes:
-        bits = [(code >> bit) & 1 for bit in range(4)]
-        alters = [f"alter vc{bit} dc = {'$&vdd_run' if value else '0'}" for bit, value in enumerate(bits)]
-        alters.append(f"alter vgd dc = {'$&vdd_run' if guard else '0'}")
-        name = f"width_c{code}{'_guard' if guard else ''}"
-        runs.append("\n".join(alters + [
-            "tran 20p 90n 0 1n",
-            f"meas tran {name} trig v(trise) val=$&vhalf rise=1 targ v(trise) val=$&vhalf fall=1",
-            f"meas tran hold_c{code}{'_guard' if guard else ''} trig v(trise) val=$&vhalf fall=1 "
-            "targ v(bypass) val=$&vhalf fall=1",
-            "destroy all"]))
-    return head(header, netlist, "model fit: trise width") + """
+PULSE_CIRCUIT = """
 .option trtol=1 method=gear
 .csparam vdd_run={vdd}
 vvdd vdd 0 {vdd}
@@ -384,8 +341,44 @@ cw_bypassb bypass_b 0 8f
 .control
 set num_threads=1
 let vhalf = 0.5 * vdd_run
-save v(trise) v(bypass)
-""" + "\n".join(runs) + "\n.endc\n.end\n"
+"""
+
+
+def code_alters(code, guard):
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    alters = [f"alter vc{bit} dc = {'$&vdd_run' if value else '0'}" for bit, value in enumerate(bits)]
+    alters.append(f"alter vgd dc = {'$&vdd_run' if guard else '0'}")
+    return alters
+
+
+def width_deck(header, netlist, codes):
+    runs = []
+    for code, guard in codes:
+        name = f"width_c{code}{'_guard' if guard else ''}"
+        runs.append("\n".join(code_alters(code, guard) + [
+            "tran 20p 90n 0 1n",
+            f"meas tran {name} trig v(trise) val=$&vhalf rise=1 targ v(trise) val=$&vhalf fall=1",
+            f"meas tran hold_c{code}{'_guard' if guard else ''} trig v(trise) val=$&vhalf fall=1 "
+            "targ v(bypass) val=$&vhalf fall=1",
+            "destroy all"]))
+    return (head(header, netlist, "model fit: trise width") + PULSE_CIRCUIT + "save v(trise) v(bypass)\n"
+            + "\n".join(runs) + "\n.endc\n.end\n")
+
+
+# DRAIN WHEN THE SWITCHES OPEN
+# the same blocks with the real trise of each code, guard off, up to DECAY_WINDOW past the
+# strobe so that a late opening still shows its decay
+def opening_deck(header, netlist, codes):
+    stop = 10e-9 + T_STROBE + DECAY_WINDOW + 1e-9
+    runs = []
+    for code in codes:
+        runs.append("\n".join(code_alters(code, 0) + [
+            f"tran 20p {stop:g} 0 1n",
+            f"wrdata opening_c{code}.txt v(sw_en) v(bypass) v(drain)",
+            "destroy all"]))
+    return (head(header, netlist, "model fit: drain when the switches open") + PULSE_CIRCUIT
+            + "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+            + "save v(sw_en) v(bypass) v(drain)\n" + "\n".join(runs) + "\n.endc\n.end\n")
 
 
 def time_to(time_s, error, level):
@@ -401,16 +394,6 @@ def time_to(time_s, error, level):
     return t0 + (e0 - level) * (t1 - t0) / (e0 - e1)
 
 
-def read_wave(path):
-    try:
-        data = np.loadtxt(path, skiprows=1)
-    except (OSError, ValueError) as problem:
-        raise FitError(f"cannot read {path}: {problem}") from None
-    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 20:
-        raise FitError(f"{path}: garbled data")
-    return data[:, 0], data[:, 1], data[:, 2]
-
-
 def sw_start(time_s, switch, supply):
     index = np.nonzero(switch > 0.5 * supply)[0]
     if not len(index):
@@ -418,37 +401,58 @@ def sw_start(time_s, switch, supply):
     return time_s[index[0]]
 
 
-def drain_error(path, supply, final=None):
-    time_s, switch, drain = read_wave(path)
-    start = sw_start(time_s, switch, supply)
-    keep = time_s >= start
-    settled = drain[-1] if final is None else final
-    return time_s[keep] - start, drain[keep] - settled
+def last_fall(time_s, wave, level):
+    index = np.nonzero(wave > level)[0]
+    if not len(index) or index[-1] + 1 >= len(time_s):
+        raise FitError("bypass never falls in the opening run")
+    return time_s[index[-1]]
 
 
-def tau_fast_from(path, supply, params):
-    """The fast constant that puts the model's drain error at delta when the block's gets there."""
-    time_s, error = drain_error(path, supply)
-    crossing = time_to(time_s, error, params["delta"])
-    initial = params["gm_rl"] * params["vb1"]
+def gate_error(drain_error, params, supply):
+    """The model's normalised gate error behind a drain error, through its headroom tanh."""
     headroom = supply - params["vd"]
-    # the model's drain error is headroom tanh(initial x / headroom) with x = exp(-t / tau)
-    x = math.atanh(min(params["delta"] / headroom, 0.999)) * headroom / initial
-    if crossing <= 0 or x >= 1:
-        raise FitError("the boosted drain settles before sw_en, no fast constant")
-    return crossing / math.log(1 / x)
+    ratio = min(drain_error / headroom, 0.999)
+    return headroom * math.atanh(ratio) / (params["gm_rl"] * params["vb1"])
 
 
-def tau_slow_from(path, supply):
-    """RB C from the straight part of the drain error's logarithm, 30 to 3 mV."""
-    time_s, error = drain_error(path, supply)
-    window = (error < 0.03) & (error > 0.003) & (time_s > 5e-9)
-    if window.sum() < 10:
-        raise FitError("the unboosted drain has no tail between 30 and 3 mV")
-    slope = np.polyfit(time_s[window], np.log(error[window]), 1)[0]
+def opening_points(folder, codes, supply, params):
+    """For each code that opens before the strobe: the model's closed time, the gate error just
+    after the switches open, and the gate error's decay constant over DECAY_WINDOW after that."""
+    headroom = supply - params["vd"]
+    points, decays = [], []
+    for code in codes:
+        time_s, switch, bypass, drain = read_wave_columns(folder / f"opening_c{code}.txt", 4)
+        start = sw_start(time_s, switch, supply)
+        opened = last_fall(time_s, bypass, 0.5 * supply) + OPEN_SETTLE
+        if opened - start > T_STROBE:
+            continue
+        error = drain - params["vd"]
+        closed = params["w_min"] + params["w_code"] / (16 - code) + params["hold"]
+        at_open = float(np.interp(opened, time_s, error))
+        if OPEN_BAND[0] < at_open < OPEN_BAND[1] * headroom:
+            points.append((closed, gate_error(at_open, params, supply)))
+        if DECAY_BAND[0] < at_open < DECAY_BAND[1] * headroom:
+            later = float(np.interp(opened + DECAY_WINDOW, time_s, error))
+            ratio = gate_error(at_open, params, supply) / gate_error(max(later, 1e-6), params, supply)
+            if ratio > 1:
+                decays.append(DECAY_WINDOW / math.log(ratio))
+    return points, decays
+
+
+def settling_law(points, decays):
+    """tau_fast and t_lag of a gate error exp(-(closed - t_lag) / tau_fast) at the opening, by
+    least squares on its logarithm, and tau_slow as the median decay after it."""
+    if len(points) < 2:
+        raise FitError(f"{len(points)} codes open within the fitted band, two needed")
+    if not decays:
+        raise FitError("no code opens with a drain error that shows its decay")
+    closed = np.array([point[0] for point in points])
+    logs = np.log([point[1] for point in points])
+    slope, intercept = np.polyfit(closed, logs, 1)
     if slope >= 0:
-        raise FitError("the unboosted drain does not settle")
-    return -1 / slope
+        raise FitError("the gate error at the opening does not fall with the code")
+    tau_fast = -1 / slope
+    return tau_fast, max(intercept * tau_fast, 0.0), float(np.median(decays))
 
 
 def width_law(widths):
@@ -517,7 +521,7 @@ def extract(small, op, wires, lg, c_wire_drain):
 def model_card(params, corner):
     order = ["lg", "c_in", "c_pad", "gm", "a3", "gds", "c_gs", "c_gd", "c_f", "c_d", "r_l", "r_b1",
              "r_cmp", "c_cmp", "c_c2", "c_g2", "r_b2", "a_f", "r_out", "c_out", "vb1", "vd", "vout",
-             "delta", "gm_rl", "w_min", "w_code", "guard_ratio", "hold", "tau_fast", "tau_slow"]
+             "delta", "gm_rl", "w_min", "w_code", "guard_ratio", "hold", "tau_fast", "t_lag", "tau_slow"]
     lines = [f"* komgatelna model parameters fitted at {corner}", ".model komgatelna komgatelna_model"]
     lines += [f"+ {name}={params[name]:.6g}" for name in order]
     return "\n".join(lines) + "\n"
@@ -564,11 +568,15 @@ wrdata model_slot.txt sw out pass
 
 
 def slot_figures(folder, supply, vout):
-    time_s, switch, out = read_wave_columns(folder / "model_slot.txt", 4)[:3]
-    passed = read_wave_columns(folder / "model_slot.txt", 4)[3]
+    """Settle time at code 8, None when the output is still outside its band as the slot ends,
+    and the comparator's decision."""
+    time_s, switch, out, passed = read_wave_columns(folder / "model_slot.txt", 4)
     start = sw_start(time_s, switch, supply)
     keep = (time_s >= start) & (time_s < start + 140e-9)
-    settle = time_to(time_s[keep], np.abs(out[keep] - vout), 0.015) - start
+    try:
+        settle = time_to(time_s[keep], np.abs(out[keep] - vout), 0.015) - start
+    except FitError:
+        settle = None
     read = np.interp(start + 40e-9, time_s, passed)
     return settle, int(read > 0.5 * supply)
 
@@ -583,14 +591,19 @@ def read_wave_columns(path, count):
     return [data[:, index] for index in range(count)]
 
 
-def needed_code(params):
-    """Least code whose drain error at the strobe is within delta, by the model's own law with
-    the drain error taken as small; 16 for none."""
+def needed_code(params, supply=None):
+    """Least code whose drain error at the strobe is within delta, by the model's own law; 16 for
+    none. Without the supply the drain error is taken as small."""
     gain = params["gm_rl"] * params["vb1"]
+    lag = params.get("t_lag", 0.0)
     for code in range(16):
         closed = min(params["w_min"] + params["w_code"] / (16 - code) + params["hold"], T_STROBE)
-        exponent = closed / params["tau_fast"] + (T_STROBE - closed) / params["tau_slow"]
-        if gain * math.exp(-exponent) <= params["delta"]:
+        exponent = max(closed - lag, 0.0) / params["tau_fast"] + (T_STROBE - closed) / params["tau_slow"]
+        error = gain * math.exp(-exponent)
+        if supply is not None:
+            headroom = supply - params["vd"]
+            error = headroom * math.tanh(error / headroom)
+        if error <= params["delta"]:
             return code
     return 16
 
@@ -628,10 +641,6 @@ def main():
                               ("hg_re", "hf_re", "zp_re")))
         params = extract(small, op, wiring(netlist_text), lg, c_wire_drain)
         params["a3"] = cubic_term(folder, params)
-        simulate(folder, "settle_high.sp", settle_deck(header, netlist, True))
-        simulate(folder, "settle_low.sp", settle_deck(header, netlist, False))
-        params["tau_fast"] = tau_fast_from(folder / "settle_high.txt", supply, params)
-        params["tau_slow"] = tau_slow_from(folder / "settle_low.txt", supply)
         codes = [(code, 0) for code in WIDTH_CODES] + [(8, 1)]
         found = simulate(folder, "width.sp", width_deck(header, netlist, codes),
                          [f"width_c{code}{'_guard' if guard else ''}" for code, guard in codes])
@@ -639,6 +648,9 @@ def main():
         params["w_min"], params["w_code"], law_error = width_law(widths)
         params["guard_ratio"] = found["width_c8_guard"] / found["width_c8"]
         params["hold"] = found["hold_c8"]
+        simulate(folder, "opening.sp", opening_deck(header, netlist, OPENING_CODES))
+        points, decays = opening_points(folder, OPENING_CODES, supply, params)
+        params["tau_fast"], params["t_lag"], params["tau_slow"] = settling_law(points, decays)
 
         # MODEL AGAINST THE TRANSISTORS
         card = folder / "model_card.sp"
@@ -662,10 +674,13 @@ def main():
     print(f"guard_ratio = {params['guard_ratio']:.4g}")
     print(f"hold_ns = {params['hold'] * 1e9:.4g}")
     print(f"tau_fast_ns = {params['tau_fast'] * 1e9:.4g}")
+    print(f"t_lag_ns = {params['t_lag'] * 1e9:.4g}")
     print(f"tau_slow_ns = {params['tau_slow'] * 1e9:.4g}")
+    print(f"opening_points = {len(points)}")
     print(f"delta_mv = {params['delta'] * 1e3:.4g}")
-    print(f"needed_code = {needed_code(params)}")
-    print(f"settle_c8_ns = {settle * 1e9:.4g}")
+    print(f"needed_code = {needed_code(params, supply)}")
+    if settle is not None:
+        print(f"settle_c8_ns = {settle * 1e9:.4g}")
     print(f"pass_c8 = {passed}")
     print(f"fit_cpu_s = {time.process_time() - started + cpu_of_children():.3g}")
     return 0

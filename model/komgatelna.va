@@ -51,23 +51,26 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
     parameter real delta = 0.06174 from (0:inf);       // replica level above the final drain
 
     // SETTLING
-    // The switches stay closed for the trise width w plus the bypass hold, so the drain error at
-    // the strobe (t_strobe, 15 ns after sw_en) is gm_rl vb1 exp(-(w + hold)/tau_fast
-    // - (t_strobe - w - hold)/tau_slow), and
-    // calibration passes from w_need = (ln(gm_rl vb1 / delta) - t_strobe / tau_slow)
-    // / (1 / tau_fast - 1 / tau_slow) - hold. The needed code is the least code whose width
-    // w_min + w_code / (16 - code) reaches w_need; above the code 15 width none passes.
+    // The boost brings the gates near their bias only after t_lag, then the gate error falls with
+    // tau_fast while the switches stay closed (the trise width w plus the bypass hold), and with
+    // tau_slow once they open. The drain error at the strobe (t_strobe, 15 ns after sw_en) is
+    // gm_rl vb1 exp(-(w + hold - t_lag)/tau_fast - (t_strobe - w - hold)/tau_slow), so
+    // calibration passes from w_need = t_lag + (ln(gm_rl vb1 / delta) - (t_strobe - t_lag)
+    // / tau_slow) / (1 / tau_fast - 1 / tau_slow) - hold. The needed code is the least code whose
+    // width w_min + w_code / (16 - code) reaches w_need; above the code 15 width none passes.
+    // With t_lag = 0 the error falls from sw_en.
     parameter real gm_rl = 5.037 from (0:inf);         // drain error over gate error
     parameter real w_min = 1.033e-10 from [0:inf);     // trise width law against code
     parameter real w_code = 2.327e-08 from [0:inf);
     parameter real guard_ratio = 1.52 from (0:inf);
     parameter real hold = 4.696e-09 from [0:inf);      // bypass after trise falls
-    parameter real tau_fast = 2.764e-09 from (0:inf);  // gate time constant while the switches are closed
-    parameter real tau_slow = 1.728e-08 from (0:inf);  // RB C, after trise
+    parameter real tau_fast = 5.3e-10 from (0:inf);  // while the switches are closed, after t_lag
+    parameter real t_lag = 0 from [0:inf);             // boost charging the gates, 0 for the law without it
+    parameter real tau_slow = 5.88e-08 from (0:inf);  // drain error after the switches open
     parameter real t_track = 0.3e-9 from (0:inf);      // comparator decision after the strobe edge
     parameter real r_pass = 100 from (0:inf);
 
-    real supply, threshold, on, rep_on, strobe_on, guard_on, code, width, closed, rate;
+    real supply, threshold, on, rep_on, strobe_on, guard_on, code, width, closed, boosted, rate;
     real gate_error, drain_error, headroom, decide, track, rq, vg;
 
     analog begin
@@ -111,9 +114,13 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
         closed = on * `step((width + hold) * 1e9 - V(age, vss), 0.05);
 
         // GATE ERROR
-        // normalised to the full bias, 1 when off: fast while the switches are closed, RB C after
-        // them, and back to 1 with RB C while sw_en is low
-        rate = closed / tau_fast + (1 - closed) / tau_slow;
+        // normalised to the full bias, 1 when off: held through the boost lag, fast while the
+        // switches are closed, slow after them, and back to 1 at the slow rate while sw_en is low
+        if (t_lag > 0)
+            boosted = `step(V(age, vss) - t_lag * 1e9, 0.05);
+        else
+            boosted = 1;
+        rate = closed * boosted / tau_fast + (1 - closed) / tau_slow;
         I(error, vss) <+ 1e-9 * ddt(V(error, vss)) + 1e-9 * (on * rate * V(error, vss)
                          - (1 - on) * (1 - V(error, vss)) / tau_slow);
         gate_error = vb1 * V(error, vss);

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -67,3 +68,27 @@ def test_needed_code_follows_the_width_law():
     assert fit.needed_code(params) == 0
     params["tau_fast"] = 20e-9
     assert fit.needed_code(params) == 16
+
+
+# OPENING LAW
+def test_settling_law_recovers_its_own_line():
+    points = [(closed, math.exp(-(closed - 5.5e-9) / 0.6e-9)) for closed in (7.2e-9, 7.8e-9, 8.5e-9)]
+    tau_fast, lag, tau_slow = fit.settling_law(points, [50e-9, 60e-9, 70e-9])
+    assert tau_fast == pytest.approx(0.6e-9, rel=1e-6)
+    assert lag == pytest.approx(5.5e-9, rel=1e-6)
+    assert tau_slow == pytest.approx(60e-9)
+
+
+def test_settling_law_needs_two_codes_and_a_decay():
+    with pytest.raises(fit.FitError):
+        fit.settling_law([(8e-9, 0.01)], [60e-9])
+    with pytest.raises(fit.FitError):
+        fit.settling_law([(7e-9, 0.05), (8e-9, 0.01)], [])
+
+
+def test_needed_code_with_a_boost_lag():
+    params = {"gm_rl": 5.0, "vb1": 0.8, "delta": 0.06, "tau_fast": 0.53e-9, "t_lag": 5.57e-9,
+              "tau_slow": 57e-9, "hold": 4.7e-9, "w_min": 0.1e-9, "w_code": 23.3e-9, "vd": 1.26}
+    assert fit.needed_code(params, 1.8) == 9
+    params["t_lag"] = 0.0
+    assert fit.needed_code(params) == 0
