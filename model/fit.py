@@ -431,7 +431,7 @@ def opening_points(folder, codes, supply, params):
         at_open = float(np.interp(opened, time_s, error))
         if OPEN_BAND[0] < at_open < OPEN_BAND[1] * headroom:
             points.append((closed, gate_error(at_open, params, supply)))
-        if DECAY_BAND[0] < at_open < DECAY_BAND[1] * headroom:
+        if DECAY_BAND[0] < at_open < DECAY_BAND[1] * headroom and opened + DECAY_WINDOW <= time_s[-1]:
             later = float(np.interp(opened + DECAY_WINDOW, time_s, error))
             ratio = gate_error(at_open, params, supply) / gate_error(max(later, 1e-6), params, supply)
             if ratio > 1:

@@ -13,8 +13,10 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
 
     branch (rf_in, lg_mid) lg_branch;
 
-    // Defaults are the tt fit of model/fit.py, run /work/run-model/m1/spec/model/tt on
-    // the extracted core; model_card.sp of each corner's run overrides them.
+    // Defaults are the tt fit of model/fit.py (make model-sweep at 5a0c220, run
+    // build/model-sweep/spec/model/tt of the model2 worktree) on the extracted core, except
+    // t_lag, which stays 0 so that a card without it keeps the law without a lag. The tt fit
+    // sets t_lag = 5.568 ns. model_card.sp of each corner's run overrides them all.
 
     // INPUT NETWORK
     parameter real lg = 8.9e-09 from (0:inf);          // Lg model, Q resistance in series
@@ -58,15 +60,16 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
     // calibration passes from w_need = t_lag + (ln(gm_rl vb1 / delta) - (t_strobe - t_lag)
     // / tau_slow) / (1 / tau_fast - 1 / tau_slow) - hold. The needed code is the least code whose
     // width w_min + w_code / (16 - code) reaches w_need; above the code 15 width none passes.
+    // This holds while w + hold exceeds t_lag and the drain error is well inside the headroom.
     // With t_lag = 0 the error falls from sw_en.
     parameter real gm_rl = 5.037 from (0:inf);         // drain error over gate error
     parameter real w_min = 1.033e-10 from [0:inf);     // trise width law against code
     parameter real w_code = 2.327e-08 from [0:inf);
     parameter real guard_ratio = 1.52 from (0:inf);
     parameter real hold = 4.696e-09 from [0:inf);      // bypass after trise falls
-    parameter real tau_fast = 5.3e-10 from (0:inf);  // while the switches are closed, after t_lag
+    parameter real tau_fast = 5.302e-10 from (0:inf); // while the switches are closed, after t_lag
     parameter real t_lag = 0 from [0:inf);             // boost charging the gates, 0 for the law without it
-    parameter real tau_slow = 5.88e-08 from (0:inf);  // drain error after the switches open
+    parameter real tau_slow = 5.661e-08 from (0:inf); // drain error after the switches open
     parameter real t_track = 0.3e-9 from (0:inf);      // comparator decision after the strobe edge
     parameter real r_pass = 100 from (0:inf);
 

@@ -195,13 +195,30 @@ against the extracted core.
   model's .ac ran from a failed point. tt got through only because tanh stops just short of 1.
   Fix: a leak that puts the clock at 10 us in the operating point, which moves it by 0.03 ns over
   a 25 ns slot start.
-- **The model's needed code is higher than the one calibration finds on transistors.** The model
-  gives 13 at tt, 13 at ss_hot and ff_cold, 5 at ff_hot and none at ss_cold, against 9 at tt and
-  3 to 12 over the corners in the wake bench. tau_fast is fitted so that the model's drain reaches
-  delta when the block's drain does with trise and bypass held high from sw_en (2.8 ns at tt), so
-  it holds the reference's start. After the switches open the model decays with RB C alone
-  (17 ns at tt), while the transistors' drain still gains on its own bias in the first nanoseconds.
-  The law stays first order, as asked, and the sweep in `doc/model_records.md` says so.
+- **The model's needed code was higher than the one calibration finds on transistors.** The
+  first law gave 13 at tt, 13 at ss_hot and ff_cold, 5 at ff_hot and none at ss_cold, against 9,
+  4, 11, 3 and 12 in the wake bench, and 39.8 ns at tt with code 9. tau_fast was fitted on the
+  drain with trise and bypass held high from sw_en, over its whole approach (2.76 ns at tt), and
+  tau_slow on the unboosted gate's tail (17.3 ns). Block runs with the real trise of every code
+  (extracted core) show a different shape. The drain error at the opening barely moves for the
+  first 5.6 ns at tt and then falls by e every 0.53 ns of width. After the opening it decays
+  over 57 ns, not 17 ns. Fix: a boost lag t_lag (0 keeps the old law), with tau_fast and t_lag
+  fitted on the gate error 0.3 ns after bypass falls at the codes inside the band, and tau_slow
+  on its decay over the next 8 ns. The needed code is now 8 at tt, 13 at ss_cold, 5 at ss_hot,
+  11 at ff_cold and 1 at ff_hot, the same codes that the blocks' own drain error at the strobe
+  gives. The settle time at the wake bench's code is 8.4, 13.5, 8.7, 8.4 and 5.6 ns, within 1.4 ns
+  of the blocks but 2.2 to 5.8 ns short of the wake bench (12.3 ns at tt, 19.3 ns at ss_cold). The
+  wake bench also waits for the tone amplitude, and the model's gain does not follow the bias
+  error. The fit takes 32 to 40 s of CPU a corner, up from 22 to 27 s.
+- **Two fitted codes at ss_cold.** At ss_cold only codes 11 and 12 open with a drain error
+  inside 10 mV to 0.7 of the headroom (code 13 opens after the strobe), so the line there has no
+  residual to check it. Guard-on runs would add points between them, at about 0.6 s of CPU
+  each; we did not add them.
+- **The DAC fault leaves the opening law without codes at ff_cold.** With the DAC fault the
+  widths are about a third, every code up to 14 opens with the drain still saturated at ff_cold,
+  and the bench stops there ("0 codes open within the fitted band") instead of reporting the
+  width. The row still misses at tt, ss_hot and ff_hot (0.97, 1.24 and 0.89 ns). At ss_cold the
+  width deck itself fails under the fault, as it did before this change.
 - **First fault aimed at model_width_c8 was too weak.** Five of the ten DAC diode units left out
   moved the code 8 width from 3.58 to only 2.15 ns at ss_hot, 2% below the 2.2 ns bound. The
   fault is now the reference resistor drawn 2.2 um long instead of 22 um, which gives 1.24 ns.
