@@ -212,8 +212,12 @@ against the extracted core.
   error. The fit takes 32 to 40 s of CPU a corner, up from 22 to 27 s.
 - **Two fitted codes at ss_cold.** At ss_cold only codes 11 and 12 open with a drain error
   inside 10 mV to 0.7 of the headroom (code 13 opens after the strobe), so the line there has no
-  residual to check it. Guard-on runs would add points between them, at about 0.6 s of CPU
-  each; we did not add them.
+  residual to check it. As a check outside the bench, guard-on runs of every code (run folder
+  `/work/run-model2/explore`) add codes 9 and 10 with the guard. The line through all four gives
+  tau_fast 0.90 ns and t_lag 8.84 ns, every point within 0.04 of it in the logarithm, and the
+  same needed code. At tt the guard-on points fall on the guard-off line within 0.15, so the
+  closed time w + hold carries both. Adding them to the bench would cost about 0.6 to 1.3 s of CPU
+  a run, and we left them out.
 - **The DAC fault leaves the opening law without codes at ff_cold.** With the DAC fault the
   widths are about a third, every code up to 14 opens with the drain still saturated at ff_cold,
   and the bench stops there ("0 codes open within the fitted band") instead of reporting the
