@@ -194,6 +194,13 @@ vsb2 sb2 0 dc {values['vb2']} ac 0
 vsg2 sg2 0 dc {values['vb2']} ac 0
 xsw sb1 sg1 sb2 sg2 0 vdd vdd 0 bias_sw
 
+* BIAS SWITCHES CLOSED
+vcb1 cb1 0 dc {values['vb1']} ac 0
+vcg1 cg1 0 dc {values['vb1']} ac 1
+vcb2 cb2 0 dc {values['vb2']} ac 0
+vcg2 cg2 0 dc {values['vb2']} ac 0
+xswc cb1 cg1 cb2 cg2 vdd 0 vdd 0 bias_sw
+
 * COMPARATOR INPUT ON THE DRAIN
 vcd cd 0 dc {values['vd']} ac 1
 vcr cr 0 dc {op['vd'] + op['delta']:.6g}
@@ -209,6 +216,7 @@ let ycin = -i(vcin)
 let ycf = -i(vcf)
 let ycc2 = -i(vcc2)
 let ysw1 = -i(vsg1)
+let yon1 = -i(vcg1)
 let ycd = -i(vcd)
 alter @vg1[acmag] = 0
 alter @vd1[acmag] = 1
@@ -218,11 +226,14 @@ alter @vcf[acmag] = 0
 alter @vcc2[acmag] = 0
 alter @vsg1[acmag] = 0
 alter @vsg2[acmag] = 1
+alter @vcg1[acmag] = 0
+alter @vcg2[acmag] = 1
 alter @vcd[acmag] = 0
 ac lin 1 {F_RF:g} {F_RF:g}
 let y12 = -i(vg1)
 let y22 = -i(vd1)
 let ysw2 = -i(vsg2)
+let yon2 = -i(vcg2)
 let gm_re = real(ac1.y21)
 let gm_im = imag(ac1.y21)
 let gds = real(y22)
@@ -238,6 +249,8 @@ let gsw1 = real(ac1.ysw1)
 let csw1 = imag(ac1.ysw1) / {OMEGA:.9g}
 let gsw2 = real(ysw2)
 let csw2 = imag(ysw2) / {OMEGA:.9g}
+let gon1 = real(ac1.yon1) - gsw1
+let gon2 = real(yon2) - gsw2
 let zcd = 1 / ac1.ycd
 let rcd = real(zcd)
 let ccd = -1 / ({OMEGA:.9g} * imag(zcd))
@@ -256,6 +269,8 @@ echo "gsw1 = $&gsw1"
 echo "csw1 = $&csw1"
 echo "gsw2 = $&gsw2"
 echo "csw2 = $&csw2"
+echo "gon1 = $&gon1"
+echo "gon2 = $&gon2"
 echo "rcd = $&rcd"
 echo "ccd = $&ccd"
 
@@ -506,6 +521,8 @@ def extract(small, op, wires, lg, c_wire_drain):
         "c_c2": c_c2,
         "c_g2": y_gate2.imag / OMEGA,
         "r_b2": 1 / small["gsw2"],
+        "g_on1": small["gon1"],
+        "g_on2": small["gon2"],
         "a_f": loaded * abs(1 + r_out * y_load),
         "r_out": r_out,
         "c_out": 0.0,
@@ -520,7 +537,7 @@ def extract(small, op, wires, lg, c_wire_drain):
 
 def model_card(params, corner):
     order = ["lg", "c_in", "c_pad", "gm", "a3", "gds", "c_gs", "c_gd", "c_f", "c_d", "r_l", "r_b1",
-             "r_cmp", "c_cmp", "c_c2", "c_g2", "r_b2", "a_f", "r_out", "c_out", "vb1", "vd", "vout",
+             "r_cmp", "c_cmp", "c_c2", "c_g2", "r_b2", "g_on1", "g_on2", "a_f", "r_out", "c_out", "vb1", "vd", "vout",
              "delta", "gm_rl", "w_min", "w_code", "guard_ratio", "hold", "tau_fast", "t_lag", "tau_slow"]
     lines = [f"* komgatelna model parameters fitted at {corner}", ".model komgatelna komgatelna_model"]
     lines += [f"+ {name}={params[name]:.6g}" for name in order]
@@ -636,7 +653,7 @@ def main():
                       ("vb1", "vb2", "vbsink", "vd", "vout", "delta", "supply"))
         supply = op["supply"]
         small = simulate(folder, "small.sp", small_signal_deck(header, netlist, op),
-                         ("gm_re", "c11", "c12", "c22", "gl", "cin", "gsw1", "gsw2", "rcd"))
+                         ("gm_re", "c11", "c12", "c22", "gl", "cin", "gsw1", "gsw2", "gon1", "gon2", "rcd"))
         small.update(simulate(folder, "buffer.sp", buffer_deck(header, netlist, op),
                               ("hg_re", "hf_re", "zp_re")))
         params = extract(small, op, wiring(netlist_text), lg, c_wire_drain)

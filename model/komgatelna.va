@@ -35,6 +35,7 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
     parameter real c_d = 1.164e-13 from [0:inf);       // drain to ground: M1, RL, header, wiring
     parameter real r_l = 138 from (0:inf);             // RL and header
     parameter real r_b1 = 2.674e+04 from (0:inf);
+    parameter real g_on1 = 0 from [0:inf);             // closed bypass switch, gate1 to its line
     parameter real r_cmp = 1634 from (0:inf);          // comparator input filter on the drain
     parameter real c_cmp = 7.307e-13 from (0:inf);
 
@@ -42,6 +43,7 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
     parameter real c_c2 = 6.888e-13 from (0:inf);      // Cc2 with its wiring
     parameter real c_g2 = 1.373e-13 from [0:inf);      // gate2 input capacitance, loaded
     parameter real r_b2 = 4.641e+04 from (0:inf);
+    parameter real g_on2 = 0 from [0:inf);             // closed bypass switch, gate2 to its line
     parameter real a_f = 0.7738 from (0:inf);          // follower gain, open output
     parameter real r_out = 36.01 from (0:inf);         // follower output resistance
     parameter real c_out = 0 from [0:inf);
@@ -115,6 +117,10 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
         // TRISE FROM THE DAC LAW, THEN THE BYPASS HOLD
         width = (w_min + w_code / (16 - code)) * (1 + (guard_ratio - 1) * guard_on);
         closed = on * `step((width + hold) * 1e9 - V(age, vss), 0.05);
+
+        // the closed switches tie the gates to their lines, which shunts the signal
+        I(gate1, vss) <+ closed * g_on1 * V(gate1, vss);
+        I(gate2, vss) <+ closed * g_on2 * V(gate2, vss);
 
         // GATE ERROR
         // normalised to the full bias, 1 when off: held through the boost lag, fast while the

@@ -9,23 +9,38 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 from fit import OSDI, T_STROBE, FitError  # noqa: E402
+from slot_measure import F_TONE, read_table, settle_ns, slots  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SUPPLY = {"tt": 1.8, "ss_cold": 1.71, "ss_hot": 1.71, "ff_cold": 1.89, "ff_hot": 1.89}
-BAND_V = 0.015
-SWEEP_LINE = re.compile(r"^sweep (\S+) (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
+SWEEP_LINE = re.compile(r"^sweep (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
 START = 10e-9
+SLOT = 152e-9
+STOP = START + SLOT + 5e-9
+EMF_V = 6.32e-3                  # -40 dBm from 50 ohm, as in the wake bench
 
 
 def sweep_deck(card, supply):
-    """Every code twice: guard on for the operating settle time, guard off for the
-    calibration trial's decision at the strobe."""
+    """Every code twice, with the wake bench's tone at the input: guard on for the operating
+    settle time, guard off for the calibration trial's decision at the strobe."""
+    runs = []
+    for guard in (0, 1):
+        for code in range(16):
+            bits = [(code >> bit) & 1 for bit in range(4)] + [guard]
+            sources = ("vc0", "vc1", "vc2", "vc3", "vgd")
+            runs += [f"alter {source} dc = {supply * bit:g}" for source, bit in zip(sources, bits)]
+            runs += [f"tran 10p {STOP:g} 0 20p",
+                     "let passed = v(pass)[length(v(pass)) - 1] gt vhalf",
+                     f'echo "sweep {guard} {code} $&passed"',
+                     f"wrdata sweep_g{guard}_c{code}.txt v(rf_out) v(sw_en)",
+                     "destroy all"]
     return f"""model sweep: settling against code
 .include {card}
 .csparam vdd_run={supply:g}
 vvdd vdd 0 {supply:g}
-vsw sw_src 0 pwl(0 0 {START:g} 0 {START + 0.1e-9:g} {supply:g} 160n {supply:g} 160.1n 0)
+vsw sw_src 0 pwl(0 0 {START:g} 0 {START + 0.1e-9:g} {supply:g} {START + SLOT:g} {supply:g} {START + SLOT + 0.1e-9:g} 0)
 rsw sw_src sw_en 100
 vrep rep_en 0 dc {supply:g}
 vstb strobe 0 pwl(0 0 {START + T_STROBE:g} 0 {START + T_STROBE + 0.1e-9:g} {supply:g} {START + T_STROBE + 10e-9:g} {supply:g} {START + T_STROBE + 10.1e-9:g} 0)
@@ -34,7 +49,7 @@ vc1 code1 0 0
 vc2 code2 0 0
 vc3 code3 0 0
 vgd guard 0 0
-vrf rf_src 0 0
+vrf rf_src 0 sin(0 {EMF_V:g} {F_TONE:g})
 rrf rf_src rf_in 50
 nafe rf_in rf_out sw_en rep_en strobe code0 code1 code2 code3 guard pass vdd 0 komgatelna
 cmix rf_out 0 200f
@@ -42,36 +57,11 @@ rmix rf_out 0 5k
 .control
 pre_osdi {OSDI}
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
 let vhalf = 0.5 * vdd_run
-let gd = 0
-repeat 2
-  let code = 0
-  repeat 16
-    let b0 = code - 2 * floor(code / 2)
-    let b1 = floor(code / 2) - 2 * floor(code / 4)
-    let b2 = floor(code / 4) - 2 * floor(code / 8)
-    let b3 = floor(code / 8)
-    let v0 = b0 * vdd_run
-    let v1 = b1 * vdd_run
-    let v2 = b2 * vdd_run
-    let v3 = b3 * vdd_run
-    let vg = gd * vdd_run
-    alter vc0 dc = $&v0
-    alter vc1 dc = $&v1
-    alter vc2 dc = $&v2
-    alter vc3 dc = $&v3
-    alter vgd dc = $&vg
-    tran 0.1n 160n
-    let final = v(rf_out)[length(v(rf_out)) - 1]
-    let outside = (abs(v(rf_out) - final) gt {BAND_V:g}) * (time gt {START:g})
-    let settle = (vecmax(outside * time) - {START:g}) * 1e9
-    let passed = v(pass)[length(v(pass)) - 1] gt vhalf
-    echo "sweep $&gd $&code $&settle $&passed"
-    destroy all
-    let code = code + 1
-  end
-  let gd = gd + 1
-end
+""" + "\n".join(runs) + """
 .endc
 .end
 """
@@ -88,12 +78,21 @@ def run_corner(folder, corner):
     result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (work / "sweep.sp.log").write_text(log)
-    rows = {(int(guard), int(code)): (float(settle), int(float(passed)))
-            for guard, code, settle, passed in SWEEP_LINE.findall(log)}
+    rows = {(int(guard), int(code)): int(float(passed)) for guard, code, passed in SWEEP_LINE.findall(log)}
     if result.returncode != 0 or len(rows) != 32:
         raise FitError(f"ngspice failed on the sweep at {corner}, see {work / 'sweep.sp.log'}")
-    settle = [rows[(1, code)][0] for code in range(16)]
-    passed = [rows[(0, code)][1] for code in range(16)]
+    settle = []
+    for code in range(16):
+        table = read_table(work / f"sweep_g1_c{code}.txt")
+        time, output, switch = table["time"], table["v(rf_out)"], table["v(sw_en)"]
+        pairs = slots(time, switch, 0.5 * SUPPLY[corner])
+        if len(pairs) != 1:
+            raise FitError(f"{corner}, code {code}: {len(pairs)} sw_en pulses in the sweep run")
+        # the judged slot ends 1 ns before sw_en falls, as sw leads sw_en in the wake bench;
+        # a last period that takes in the falling edge reads 1.1 dB high
+        rise, fall = pairs[0]
+        settle.append(settle_ns(time, output, rise, fall - 1e-9))
+    passed = [rows[(0, code)] for code in range(16)]
     return settle, passed
 
 
