@@ -13,10 +13,11 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
 
     branch (rf_in, lg_mid) lg_branch;
 
-    // Defaults are the tt fit of model/fit.py (make model-sweep at 5a0c220, run
+    // Defaults are the tt fit of model/fit.py (make model-sweep at 69e5731, run
     // build/model-sweep/spec/model/tt of the model2 worktree) on the extracted core, except
-    // t_lag, which stays 0 so that a card without it keeps the law without a lag. The tt fit
-    // sets t_lag = 5.568 ns. model_card.sp of each corner's run overrides them all.
+    // t_lag, g_on1 and g_on2, which stay 0 so that a card without them keeps the earlier law.
+    // The tt fit sets t_lag = 5.568 ns, g_on1 = 8.08 mS and g_on2 = 1.85 mS. model_card.sp of
+    // each corner's run overrides them all.
 
     // INPUT NETWORK
     parameter real lg = 8.9e-09 from (0:inf);          // Lg model, Q resistance in series

@@ -206,10 +206,18 @@ against the extracted core.
   fitted on the gate error 0.3 ns after bypass falls at the codes inside the band, and tau_slow
   on its decay over the next 8 ns. The needed code is now 8 at tt, 13 at ss_cold, 5 at ss_hot,
   11 at ff_cold and 1 at ff_hot, the same codes that the blocks' own drain error at the strobe
-  gives. The settle time at the wake bench's code is 8.4, 13.5, 8.7, 8.4 and 5.6 ns, within 1.4 ns
-  of the blocks but 2.2 to 5.8 ns short of the wake bench (12.3 ns at tt, 19.3 ns at ss_cold). The
-  wake bench also waits for the tone amplitude, and the model's gain does not follow the bias
-  error. The fit takes 32 to 40 s of CPU a corner, up from 22 to 27 s.
+  gives. The fit takes 32 to 41 s of CPU a corner, up from 22 to 27 s.
+- **Model settle time short of the wake bench.** With the lagged law alone, and the sweep reading
+  the mean within 15 mV without a tone, the settle time at the wake bench's code was 8.4 ns at tt,
+  13.5 ns at ss_cold, 8.7 ns at ss_hot, 8.4 ns at ff_cold and 5.6 ns at ff_hot. That is within
+  1.4 ns of the blocks' mean but 2.2 to 5.8 ns short of the wake bench. A wake run at tt (code 9,
+  12.30 ns) shows why: the mean settles 8.2 ns after sw, but the gain is about 4 dB low until
+  bypass falls, and the amplitude criterion (1 dB) holds the figure to 12.3 ns. Fix: the closed
+  switches load gate1 and gate2 with their conductance at 2.44 GHz (g_on1 8.1 mS and g_on2
+  1.8 mS at tt, from bias_sw closed at the bias), and the sweep runs the wake bench's -40 dBm tone
+  and settle criterion. Settle at the wake bench's code is now 10.2, 16.4, 9.4, 10.2 and 6.6 ns
+  from sw_en, 1.2 to 2.9 ns short of the wake bench, of which about 1.25 ns is the lead of sw
+  over sw_en. gain_err_db is unchanged, since the on-state .ac runs with the switches open.
 - **Two fitted codes at ss_cold.** At ss_cold only codes 11 and 12 open with a drain error
   inside 10 mV to 0.7 of the headroom (code 13 opens after the strobe), so the line there has no
   residual to check it. As a check outside the bench, guard-on runs of every code (run folder
