@@ -13,8 +13,11 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
 
     branch (rf_in, lg_mid) lg_branch;
 
-    // Defaults are the tt fit of model/fit.py, run /work/run-model/m1/spec/model/tt on
-    // the extracted core; model_card.sp of each corner's run overrides them.
+    // Defaults are the tt fit of model/fit.py (make model-sweep at 69e5731, run
+    // build/model-sweep/spec/model/tt of the model2 worktree) on the extracted core, except
+    // t_lag, g_on1 and g_on2, which stay 0 so that a card without them keeps the earlier law.
+    // The tt fit sets t_lag = 5.568 ns, g_on1 = 8.08 mS and g_on2 = 1.85 mS. model_card.sp of
+    // each corner's run overrides them all.
 
     // INPUT NETWORK
     parameter real lg = 8.9e-09 from (0:inf);          // Lg model, Q resistance in series
@@ -33,6 +36,7 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
     parameter real c_d = 1.164e-13 from [0:inf);       // drain to ground: M1, RL, header, wiring
     parameter real r_l = 138 from (0:inf);             // RL and header
     parameter real r_b1 = 2.674e+04 from (0:inf);
+    parameter real g_on1 = 0 from [0:inf);             // closed bypass switch, gate1 to its line
     parameter real r_cmp = 1634 from (0:inf);          // comparator input filter on the drain
     parameter real c_cmp = 7.307e-13 from (0:inf);
 
@@ -40,6 +44,7 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
     parameter real c_c2 = 6.888e-13 from (0:inf);      // Cc2 with its wiring
     parameter real c_g2 = 1.373e-13 from [0:inf);      // gate2 input capacitance, loaded
     parameter real r_b2 = 4.641e+04 from (0:inf);
+    parameter real g_on2 = 0 from [0:inf);             // closed bypass switch, gate2 to its line
     parameter real a_f = 0.7738 from (0:inf);          // follower gain, open output
     parameter real r_out = 36.01 from (0:inf);         // follower output resistance
     parameter real c_out = 0 from [0:inf);
@@ -51,23 +56,27 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
     parameter real delta = 0.06174 from (0:inf);       // replica level above the final drain
 
     // SETTLING
-    // The switches stay closed for the trise width w plus the bypass hold, so the drain error at
-    // the strobe (t_strobe, 15 ns after sw_en) is gm_rl vb1 exp(-(w + hold)/tau_fast
-    // - (t_strobe - w - hold)/tau_slow), and
-    // calibration passes from w_need = (ln(gm_rl vb1 / delta) - t_strobe / tau_slow)
-    // / (1 / tau_fast - 1 / tau_slow) - hold. The needed code is the least code whose width
-    // w_min + w_code / (16 - code) reaches w_need; above the code 15 width none passes.
+    // The boost brings the gates near their bias only after t_lag, then the gate error falls with
+    // tau_fast while the switches stay closed (the trise width w plus the bypass hold), and with
+    // tau_slow once they open. The drain error at the strobe (t_strobe, 15 ns after sw_en) is
+    // gm_rl vb1 exp(-(w + hold - t_lag)/tau_fast - (t_strobe - w - hold)/tau_slow), so
+    // calibration passes from w_need = t_lag + (ln(gm_rl vb1 / delta) - (t_strobe - t_lag)
+    // / tau_slow) / (1 / tau_fast - 1 / tau_slow) - hold. The needed code is the least code whose
+    // width w_min + w_code / (16 - code) reaches w_need; above the code 15 width none passes.
+    // This holds while w + hold exceeds t_lag and the drain error is well inside the headroom.
+    // With t_lag = 0 the error falls from sw_en.
     parameter real gm_rl = 5.037 from (0:inf);         // drain error over gate error
     parameter real w_min = 1.033e-10 from [0:inf);     // trise width law against code
     parameter real w_code = 2.327e-08 from [0:inf);
     parameter real guard_ratio = 1.52 from (0:inf);
     parameter real hold = 4.696e-09 from [0:inf);      // bypass after trise falls
-    parameter real tau_fast = 2.764e-09 from (0:inf);  // gate time constant while the switches are closed
-    parameter real tau_slow = 1.728e-08 from (0:inf);  // RB C, after trise
+    parameter real tau_fast = 5.302e-10 from (0:inf); // while the switches are closed, after t_lag
+    parameter real t_lag = 0 from [0:inf);             // boost charging the gates, 0 for the law without it
+    parameter real tau_slow = 5.661e-08 from (0:inf); // drain error after the switches open
     parameter real t_track = 0.3e-9 from (0:inf);      // comparator decision after the strobe edge
     parameter real r_pass = 100 from (0:inf);
 
-    real supply, threshold, on, rep_on, strobe_on, guard_on, code, width, closed, rate;
+    real supply, threshold, on, rep_on, strobe_on, guard_on, code, width, closed, boosted, rate;
     real gate_error, drain_error, headroom, decide, track, rq, vg;
 
     analog begin
@@ -110,10 +119,18 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
         width = (w_min + w_code / (16 - code)) * (1 + (guard_ratio - 1) * guard_on);
         closed = on * `step((width + hold) * 1e9 - V(age, vss), 0.05);
 
+        // the closed switches tie the gates to their lines, which shunts the signal
+        I(gate1, vss) <+ closed * g_on1 * V(gate1, vss);
+        I(gate2, vss) <+ closed * g_on2 * V(gate2, vss);
+
         // GATE ERROR
-        // normalised to the full bias, 1 when off: fast while the switches are closed, RB C after
-        // them, and back to 1 with RB C while sw_en is low
-        rate = closed / tau_fast + (1 - closed) / tau_slow;
+        // normalised to the full bias, 1 when off: held through the boost lag, fast while the
+        // switches are closed, slow after them, and back to 1 at the slow rate while sw_en is low
+        if (t_lag > 0)
+            boosted = `step(V(age, vss) - t_lag * 1e9, 0.05);
+        else
+            boosted = 1;
+        rate = closed * boosted / tau_fast + (1 - closed) / tau_slow;
         I(error, vss) <+ 1e-9 * ddt(V(error, vss)) + 1e-9 * (on * rate * V(error, vss)
                          - (1 - on) * (1 - V(error, vss)) / tau_slow);
         gate_error = vb1 * V(error, vss);

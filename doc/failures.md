@@ -202,13 +202,42 @@ against the extracted core.
   model's .ac ran from a failed point. tt got through only because tanh stops just short of 1.
   Fix: a leak that puts the clock at 10 us in the operating point, which moves it by 0.03 ns over
   a 25 ns slot start.
-- **The model's needed code is higher than the one calibration finds on transistors.** The model
-  gives 13 at tt, 13 at ss_hot and ff_cold, 5 at ff_hot and none at ss_cold, against 9 at tt and
-  3 to 12 over the corners in the wake bench. tau_fast is fitted so that the model's drain reaches
-  delta when the block's drain does with trise and bypass held high from sw_en (2.8 ns at tt), so
-  it holds the reference's start. After the switches open the model decays with RB C alone
-  (17 ns at tt), while the transistors' drain still gains on its own bias in the first nanoseconds.
-  The law stays first order, as asked, and the sweep in `doc/model_records.md` says so.
+- **The model's needed code was higher than the one calibration finds on transistors.** The
+  first law gave 13 at tt, 13 at ss_hot and ff_cold, 5 at ff_hot and none at ss_cold, against 9,
+  4, 11, 3 and 12 in the wake bench, and 39.8 ns at tt with code 9. tau_fast was fitted on the
+  drain with trise and bypass held high from sw_en, over its whole approach (2.76 ns at tt), and
+  tau_slow on the unboosted gate's tail (17.3 ns). Block runs with the real trise of every code
+  (extracted core) show a different shape. The drain error at the opening barely moves for the
+  first 5.6 ns at tt and then falls by e every 0.53 ns of width. After the opening it decays
+  over 57 ns, not 17 ns. Fix: a boost lag t_lag (0 keeps the old law), with tau_fast and t_lag
+  fitted on the gate error 0.3 ns after bypass falls at the codes inside the band, and tau_slow
+  on its decay over the next 8 ns. The needed code is now 8 at tt, 13 at ss_cold, 5 at ss_hot,
+  11 at ff_cold and 1 at ff_hot, the same codes that the blocks' own drain error at the strobe
+  gives. The fit takes 32 to 41 s of CPU a corner, up from 22 to 27 s.
+- **Model settle time short of the wake bench.** With the lagged law alone, and the sweep reading
+  the mean within 15 mV without a tone, the settle time at the wake bench's code was 8.4 ns at tt,
+  13.5 ns at ss_cold, 8.7 ns at ss_hot, 8.4 ns at ff_cold and 5.6 ns at ff_hot. That is within
+  1.4 ns of the blocks' mean but 2.2 to 5.8 ns short of the wake bench. A wake run at tt (code 9,
+  12.30 ns) shows why: the mean settles 8.2 ns after sw, but the gain is about 4 dB low until
+  bypass falls, and the amplitude criterion (1 dB) holds the figure to 12.3 ns. Fix: the closed
+  switches load gate1 and gate2 with their conductance at 2.44 GHz (g_on1 8.1 mS and g_on2
+  1.8 mS at tt, from bias_sw closed at the bias), and the sweep runs the wake bench's -40 dBm tone
+  and settle criterion. Settle at the wake bench's code is now 10.2, 16.4, 9.4, 10.2 and 6.6 ns
+  from sw_en, 1.2 to 2.9 ns short of the wake bench, of which about 1.25 ns is the lead of sw
+  over sw_en. gain_err_db is unchanged, since the on-state .ac runs with the switches open.
+- **Two fitted codes at ss_cold.** At ss_cold only codes 11 and 12 open with a drain error
+  inside 10 mV to 0.7 of the headroom (code 13 opens after the strobe), so the line there has no
+  residual to check it. As a check outside the bench, guard-on runs of every code (run folder
+  `/work/run-model2/explore`) add codes 9 and 10 with the guard. The line through all four gives
+  tau_fast 0.90 ns and t_lag 8.84 ns, every point within 0.04 of it in the logarithm, and the
+  same needed code. At tt the guard-on points fall on the guard-off line within 0.15, so the
+  closed time w + hold carries both. Adding them to the bench would cost about 0.6 to 1.3 s of CPU
+  a run, and we left them out.
+- **The DAC fault leaves the opening law without codes at ff_cold.** With the DAC fault the
+  widths are about a third, every code up to 14 opens with the drain still saturated at ff_cold,
+  and the bench stops there ("0 codes open within the fitted band") instead of reporting the
+  width. The row still misses at tt, ss_hot and ff_hot (0.97, 1.24 and 0.89 ns). At ss_cold the
+  width deck itself fails under the fault, as it did before this change.
 - **First fault aimed at model_width_c8 was too weak.** Five of the ten DAC diode units left out
   moved the code 8 width from 3.58 to only 2.15 ns at ss_hot, 2% below the 2.2 ns bound. The
   fault is now the reference resistor drawn 2.2 um long instead of 22 um, which gives 1.24 ns.
