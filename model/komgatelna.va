@@ -13,11 +13,8 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
 
     branch (rf_in, lg_mid) lg_branch;
 
-    // Defaults are the tt fit of model/fit.py (make model-sweep at 69e5731, run
-    // build/model-sweep/spec/model/tt of the model2 worktree) on the extracted core, except
-    // t_lag, g_on1 and g_on2, which stay 0 so that a card without them keeps the earlier law.
-    // The tt fit sets t_lag = 5.568 ns, g_on1 = 8.08 mS and g_on2 = 1.85 mS. model_card.sp of
-    // each corner's run overrides them all.
+    // Defaults are the tt fit of model/fit.py on the extracted core (make model-sweep at 69e5731).
+    // model_card.sp of each corner's run overrides them all.
 
     // INPUT NETWORK
     parameter real lg = 8.9e-09 from (0:inf);          // Lg model, Q resistance in series
@@ -36,7 +33,7 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
     parameter real c_d = 1.164e-13 from [0:inf);       // drain to ground: M1, RL, header, wiring
     parameter real r_l = 138 from (0:inf);             // RL and header
     parameter real r_b1 = 2.674e+04 from (0:inf);
-    parameter real g_on1 = 0 from [0:inf);             // closed bypass switch, gate1 to its line
+    parameter real g_on1 = 8.076e-3 from [0:inf);      // closed bypass switch, gate1 to its line
     parameter real r_cmp = 1634 from (0:inf);          // comparator input filter on the drain
     parameter real c_cmp = 7.307e-13 from (0:inf);
 
@@ -44,7 +41,7 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
     parameter real c_c2 = 6.888e-13 from (0:inf);      // Cc2 with its wiring
     parameter real c_g2 = 1.373e-13 from [0:inf);      // gate2 input capacitance, loaded
     parameter real r_b2 = 4.641e+04 from (0:inf);
-    parameter real g_on2 = 0 from [0:inf);             // closed bypass switch, gate2 to its line
+    parameter real g_on2 = 1.846e-3 from [0:inf);      // closed bypass switch, gate2 to its line
     parameter real a_f = 0.7738 from (0:inf);          // follower gain, open output
     parameter real r_out = 36.01 from (0:inf);         // follower output resistance
     parameter real c_out = 0 from [0:inf);
@@ -71,7 +68,7 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
     parameter real guard_ratio = 1.52 from (0:inf);
     parameter real hold = 4.696e-09 from [0:inf);      // bypass after trise falls
     parameter real tau_fast = 5.302e-10 from (0:inf); // while the switches are closed, after t_lag
-    parameter real t_lag = 0 from [0:inf);             // boost charging the gates, 0 for the law without it
+    parameter real t_lag = 5.568e-09 from [0:inf);     // boost charging the gates
     parameter real tau_slow = 5.661e-08 from (0:inf); // drain error after the switches open
     parameter real t_track = 0.3e-9 from (0:inf);      // comparator decision after the strobe edge
     parameter real r_pass = 100 from (0:inf);

@@ -28,8 +28,8 @@ SIGNALS = ["clk_raw", "clk", "sw", "sw_en", "rep_en", "strobe", "code0", "code1"
            "code3", "guard", "cal_done", "cal_fail", "pass"]
 
 # Settling law set on the model for every case, whatever its fitted defaults: with no bypass
-# hold the drain error at the strobe falls as exp(-w / tau_fast - (t_strobe - w) / tau_slow),
-# and passes below delta.
+# hold and no boost lag the drain error at the strobe falls as
+# exp(-w / tau_fast - (t_strobe - w) / tau_slow), and passes below delta.
 GM_RL, VB1, VD, DELTA = 6.0, 0.8, 1.26, 0.05
 W_MIN, W_CODE = 2e-9, 40e-9
 TAU_SLOW, T_STROBE = 35e-9, 15e-9
@@ -68,7 +68,7 @@ def case_parameters(needed):
         w_min, w_code = 2e-9, 8e-9
     else:
         w_min, w_code = W_MIN, W_CODE
-    return {"gm_rl": GM_RL, "vb1": VB1, "vd": VD, "delta": DELTA, "hold": 0.0,
+    return {"gm_rl": GM_RL, "vb1": VB1, "vd": VD, "delta": DELTA, "hold": 0.0, "t_lag": 0.0,
             "tau_slow": TAU_SLOW, "w_min": w_min, "w_code": w_code,
             "tau_fast": tau_fast_for(needed, w_min, w_code)}
 
