@@ -41,8 +41,10 @@ def needed_code(folder):
 def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    # the records and their plot are this script's own output, so only sources count as changes
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                            "cells", "benches", "model", "rtl", "scripts", "signoff", "Makefile"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return result.stdout.strip() + (" with local changes" if dirty else "")
 
 

@@ -3,7 +3,7 @@
 These records run cal_sar (`rtl/cal_sar.sv`, through ngspice's d_cosim) against the Verilog-A model
 of the front end, with the model's parameters fitted at each corner by the model bench (`signoff sim
 signoff/komgatelna.toml model --corner CORNER`, its `model_card.sp`). Every figure below comes from
-the model, not from the transistors. They were made by `make cal-records` at commit 9753009, in
+the model, not from the transistors. They were made by `make cal-records` at commit a064c74, in
 `build/cal-records`.
 
 Each trial runs the operating slot timing (sw_en high for 150 ns of every 500 ns), and its decision
@@ -15,11 +15,11 @@ of its own rows at the corner, are noted beside the record.
 
 | Corner | Trials (code, decision) | Found code | cal_fail | cal_done (ns) | needed_code | Notes |
 |---|---|---|---|---|---|---|
-| tt | 8 fail, 12 fail, 14 pass, 13 pass | 13 | 0 | 1810 | 13 |  |
-| ss_cold | 8 fail, 12 fail, 14 fail, 15 fail | 15 | 1 | 1810 | none |  |
-| ss_hot | 8 fail, 12 fail, 14 pass, 13 pass | 13 | 0 | 1810 | 13 |  |
-| ff_cold | 8 fail, 12 fail, 14 pass, 13 pass | 13 | 0 | 1810 | 13 |  |
-| ff_hot | 8 pass, 4 fail, 6 pass, 5 pass | 5 | 0 | 1810 | 5 |  |
+| tt | 8 pass, 4 fail, 6 fail, 7 fail | 8 | 0 | 1810 | 8 |  |
+| ss_cold | 8 fail, 12 fail, 14 pass, 13 pass | 13 | 0 | 1810 | 13 |  |
+| ss_hot | 8 pass, 4 fail, 6 pass, 5 pass | 5 | 0 | 1810 | 5 |  |
+| ff_cold | 8 fail, 12 pass, 10 fail, 11 pass | 11 | 0 | 1810 | 11 |  |
+| ff_hot | 8 pass, 4 pass, 2 pass, 1 pass, 0 fail | 1 | 0 | 2310 | 1 |  |
 
 ![Calibration at tt](calibration_record.png)
 

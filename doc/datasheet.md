@@ -99,8 +99,9 @@ The figures come from the project's signoff benches at the five corners of the l
 Each figure is marked by the netlist it was simulated on. Extracted means that the bench holds the
 drawn core from its extracted layout (capacitance only, Magic), with every other block of the
 bench as a schematic (transistor netlists with junction areas and estimated wire loads). Schematic
-means that the bench holds no drawn block. Model means the Verilog-A model, which holds no figure
-yet. A dash marks a corner at which the row is not run (power is specified at tt, and the mismatch
+means that the bench holds no drawn block. Model means the Verilog-A model with the parameters that
+the model bench fits at that corner from block simulations of the extracted core and the other
+blocks. A dash marks a corner at which the row is not run (power is specified at tt, and the mismatch
 runs are at tt), and a value outside its limit is marked as missed. The cross-temperature row
 calibrates at the corner's own temperature and operates at the other end of the range, so its
 ss_hot column is a code found at 105 C and used at -40 C.
@@ -180,9 +181,20 @@ rf_out in the first operating slot after calibration at tt with the -40 dBm tone
 mean and the 15 mV band around the mean over 130 to 150 ns (`make datasheet`, the wake bench at
 tt, commit 7f679d4, extracted core).
 
-The code-versus-settling sweep of the Verilog-A model (`doc/model_sweep.png`) and one full
-calibration record (`doc/calibration_records.md`) are made by the model's make target (`make model`)
-and are not in this revision.
+![Settle time against code, model](model_sweep.png)
+
+Settle time against code at the five corners from the Verilog-A model, each corner with the
+parameters that the model bench fits there (`make model-sweep`, commit 69e5731, model). The model's
+least passing code is within two codes of the code that calibration finds on transistors (8
+against 9 at tt, 13 against 12 at ss_cold, 5 against 4 at ss_hot, 11 at ff_cold, 1 against 3 at
+ff_hot), and its settle times at the transistors' codes are 1.2 to 2.9 ns shorter than the wake
+bench's. The records are in [`model_records.md`](model_records.md).
+
+![Calibration record at tt, model](calibration_record.png)
+
+One calibration record: cal_sar through d_cosim against the model fitted at tt, its trial codes,
+the held decision and cal_done (`make cal-records`, commit a064c74, model). The records of all five
+corners are in [`calibration_records.md`](calibration_records.md).
 
 ## Integration notes
 
