@@ -11,6 +11,7 @@ import sys
 import time
 
 import numpy as np
+import scipy.optimize
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -417,9 +418,12 @@ def sw_start(time_s, switch, supply):
 
 
 def last_fall(time_s, wave, level):
+    """Time of the last fall through level, None while the wave is still high at the run's end."""
     index = np.nonzero(wave > level)[0]
-    if not len(index) or index[-1] + 1 >= len(time_s):
-        raise FitError("bypass never falls in the opening run")
+    if not len(index):
+        raise FitError("bypass never rises in the opening run")
+    if index[-1] + 1 >= len(time_s):
+        return None
     return time_s[index[-1]]
 
 
@@ -438,7 +442,11 @@ def opening_points(folder, codes, supply, params):
     for code in codes:
         time_s, switch, bypass, drain = read_wave_columns(folder / f"opening_c{code}.txt", 4)
         start = sw_start(time_s, switch, supply)
-        opened = last_fall(time_s, bypass, 0.5 * supply) + OPEN_SETTLE
+        # a code whose switches are still closed at the run's end opens after the strobe
+        fall = last_fall(time_s, bypass, 0.5 * supply)
+        if fall is None:
+            continue
+        opened = fall + OPEN_SETTLE
         if opened - start > T_STROBE:
             continue
         error = drain - params["vd"]
@@ -471,11 +479,12 @@ def settling_law(points, decays):
 
 
 def width_law(widths):
-    """w_min and w_code of width = w_min + w_code / (16 - code), least squares."""
+    """w_min and w_code of width = w_min + w_code / (16 - code), least squares with neither
+    below zero, the bounds that the model holds them to."""
     codes = np.array(sorted(widths))
     values = np.array([widths[code] for code in codes])
     basis = np.column_stack([np.ones(len(codes)), 1 / (16 - codes)])
-    (w_min, w_code), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    (w_min, w_code), _ = scipy.optimize.nnls(basis, values)
     fit = basis @ np.array([w_min, w_code])
     return w_min, w_code, float(np.max(np.abs(fit / values - 1)))
 

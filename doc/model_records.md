@@ -118,8 +118,6 @@ falls.
 The logic bench sets the code that passes by overriding the settling parameters of the model
 card. The comment beside them in the model gives the law: a trial passes when the drain error at
 the strobe, gm_rl vb1 exp(-(w + hold - t_lag)/tau_fast - (15 ns - w - hold)/tau_slow), is within
-delta. t_lag defaults to 0, which is the earlier law without a lag. With cal_sar through d_cosim
-in front of that earlier law and its tt card, calibration applied code 13, the code the law
-predicts, and with tau_fast overridden to 2.1 ns it applied code 9, again as predicted (run folder
-`/work/run-model/cosim`, no kit cells between the logic and the model). This was not rerun with the
-lagged law.
+delta. The logic bench sets t_lag to 0 with the rest of its law. `make cal-records` runs cal_sar
+through d_cosim against each corner's card with the lagged law, and every corner applied the code
+that the law predicts (`calibration_records.md`, commit a064c74).
