@@ -29,12 +29,13 @@ every figure at every corner and the integration notes. Its plots come from `mak
 
 ## Results
 
-The figures below come from the CI run of commit 38a298b (`bash .ci/run` on a clean clone, which
-runs `signoff run signoff/komgatelna.toml`), at the typical corner (tt, 1.8 V, 27 C) and over the
+The figures below come from the CI run of commit 1b2f21d (`bash .ci/run` on a clean clone, which
+runs `signoff run` on both configurations), at the typical corner (tt, 1.8 V, 27 C) and over the
 five corners of the locked limits. The core (LNA, buffer and bias switches) is simulated from its
 extracted layout in every bench; the other blocks are schematics (transistor netlists with
-junction areas and estimated wire loads). The Verilog-A model is not built yet. Every unmet row
-and every part not built is in `signoff/pending`.
+junction areas and estimated wire loads). The last three rows come from the Verilog-A model, the
+RTL and the routed logic. Every unmet row is in `signoff/pending`. The datasheet
+(`doc/datasheet.md`) has every figure at every corner.
 
 | Figure | Limit | tt | Five corners | Bench |
 |---|---|---|---|---|
@@ -43,7 +44,7 @@ and every part not built is in `signoff/pending`.
 | NF, 2.405 to 2.48 GHz | at most 5 dB | 2.90 dB | worst 3.96 dB (ss_hot) | `noise` |
 | IIP3, 2.42 and 2.46 GHz | at least -12 dBm | -4.41 dBm | worst -9.26 dBm (ff_cold) | `iip3` |
 | Stability, least mu | at least 1 | 1.32 | least 1.24 (ss_cold) | `stab` |
-| Reference start-up | at most 10 ns | 3.76 ns | 3.03 (ff_cold) to 4.61 ns (ss_hot) | `startup` |
+| Reference start-up | at most 10 ns | 3.77 ns | 3.03 (ff_cold) to 4.60 ns (ss_hot) | `startup` |
 | Comparator offset sigma, 30 samples | at most 3 mV | 1.64 mV | tt only | `comp` |
 | Calibrated code | 1 to 14 | 9 | 3 (ff_hot) to 12 (ss_cold) | `wake` |
 | Wake-up after calibration | at most 20 ns | 12.3 ns | 7.8 (ff_hot) to 19.3 ns (ss_cold) | `wake` |
@@ -52,6 +53,9 @@ and every part not built is in `signoff/pending`.
 | Least gain, 20 to 150 ns of the slot | at least 10 dB | 13.89 dB | at least 12.78 dB (ss_cold) | `wake` |
 | Average power, four slots | at most 4 mW | 3.80 mW | tt only | `wake` |
 | Supply current with Switch low | at most 10 uA | 0.83 uA | at most 6.43 uA (ff_hot) | `wake` |
+| Model against transistors, Gv at 2.44 GHz | within 0.5 dB | 0.07 dB | 0.06 to 0.08 dB | `model` |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | no corners | `logic` |
+| Flow: violations, setup slack, hold slack | 0, at least 0, at least 0 | 0, 0.89 ns, 0.20 ns | slow and fast Liberty, 5% derate | `flow` |
 
 NF is an estimate from `.noise` with the amplifier on, since the circuit is gated and ngspice has
 no periodic noise analysis. The extracted netlist holds no resistance, so M1's gate resistance is
@@ -61,6 +65,17 @@ in series with the gate gave 4.33 to 4.43 dB across the band (made while drawing
 CI). The IIP3 on the schematic core was -4.3 dBm at tt (the first circuit's `signoff run`); the
 extracted figure above is the lowest single-level intercept over -40, -35 and -30 dBm and both
 sidebands.
+
+The Verilog-A model (`model/komgatelna.va`, OpenVAF) takes its parameters at each corner from
+block simulations that the `model` bench runs on the extracted core and the other blocks, never
+from the whole circuit's gain. Its least passing code is within two codes of the code that
+calibration finds on transistors (8 against 9 at tt), and it carries the code-versus-settling
+sweep (`make model-sweep`, `doc/model_records.md`) and the calibration records of cal_sar through
+d_cosim against it (`make cal-records`, `doc/calibration_records.md`). The logic bench runs the
+same SAR against the model for needed codes 0, 1, 8, 9, 15 and none, and the reset test in
+Icarus. The flow is the kit's stock OpenROAD flow on cal_sar, checked at the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, which gave less slack than the
+hot views of the same routed block (`doc/failures.md`).
 
 Lg is an off-chip inductor with a Q of 10, frozen at 8.9 nH from an `ac` sweep of the extracted
 core at tt (8.6 to 9.2 nH, best in-band S11 -15.5 dB), made once while the core was drawn. The drawn
@@ -81,10 +96,13 @@ throughout.
 
 The wake bench is the whole circuit: every analog block as transistors, the kit's interface cells
 and clock gate (sky130_fd_sc_hd, transistor netlists), and the logic through d_cosim. A -40 dBm
-tone at 2.44 GHz is applied in every on window. In this CI run, which shared the machine's 8 cores with two
-design jobs, the wake run at tt took 7.9 minutes on one core and the whole `.ci/run` 48.6 minutes. `time bash .ci/run` gave 265.9 minutes
-of CPU (user) time there, against 152.5 minutes for an unloaded `make signoff` of the same benches
-before the last repairs; the limit of 180 minutes is to be checked again on an unloaded machine.
+tone at 2.44 GHz is applied in every on window. The CI run of 1b2f21d took 26.2 minutes on the
+machine's 8 cores, with nothing else running, and 176.2 minutes of CPU (user) time by `time bash
+.ci/run`, under the 180-minute bound with little to spare. The fifteen wake runs (five corners and
+ten mismatch samples) are about 70% of the benches' run time. A wake run takes 6 minutes of CPU on an idle
+machine and up to 17 minutes of wall time while the other benches share the cores. The startup
+bench runs under a tight error bound in place of a 100 ps step cap, which cut its 15 runs from
+about 67 to 14 minutes.
 
 ## Use
 
