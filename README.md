@@ -99,10 +99,10 @@ and clock gate (sky130_fd_sc_hd, transistor netlists), and the logic through d_c
 tone at 2.44 GHz is applied in every on window. The CI run of 1b2f21d took 26.2 minutes on the
 machine's 8 cores, with nothing else running, and 176.2 minutes of CPU (user) time by `time bash
 .ci/run`, under the 180-minute bound with little to spare. The fifteen wake runs (five corners and
-ten mismatch samples) are about 70% of the benches' run time. A wake run takes 6 minutes of CPU on an idle
-machine and up to 17 minutes of wall time while the other benches share the cores. The startup
-bench runs under a tight error bound in place of a 100 ps step cap, which cut its 15 runs from
-about 67 to 14 minutes.
+ten mismatch samples) are about 70% of the benches' run time. A wake run takes 6 minutes of CPU
+on an idle machine and up to 17 minutes of wall time while the other benches share the cores. The
+startup bench runs under a tight error bound in place of a 100 ps step cap, which cut its 15 runs
+from about 67 to 14 minutes.
 
 ## Use
 
