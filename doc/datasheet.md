@@ -167,7 +167,8 @@ table. It is 7.8 ohm at tt and 10.9 ohm at ss_hot from the drawn geometry, and t
 its cost at ss_hot. The IIP3 in the table is simulated on the extracted core.
 
 The commits 7f679d4 and 8b57fac hold the same cells as the CI run of the table (1b2f21d). Their
-benches differ from it only in the startup bench's step control, which came later.
+benches differ from it only in the startup bench's step control, which came later, and at
+8b57fac in the sweep output that the ac and noise benches write for the plots.
 
 ## Plots
 
