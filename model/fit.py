@@ -6,7 +6,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import time
 
@@ -15,7 +14,8 @@ import scipy.optimize
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-from wake_cross import compose, subcircuits  # noqa: E402
+from wake_cross import MeasureError, compose, subcircuits  # noqa: E402
+from wake_cross import simulate as run_deck  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "komgatelna.osdi"
 F_RF = 2.44e9
@@ -28,7 +28,6 @@ OPEN_BAND = (10e-3, 0.7)             # drain errors fitted: above the boost offs
 DECAY_BAND = (20e-3, 0.5)
 DECAY_WINDOW = 8e-9
 MIXER = (200e-15, 5e3)
-ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b", re.MULTILINE)
 VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.MULTILINE)
 CAP_LINE = re.compile(r"^\s*(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -65,13 +64,11 @@ def figures(log):
 
 def simulate(folder, name, text, needed=()):
     """Run one deck in folder and return its figures; a failed run or a missing figure fails."""
-    (folder / name).write_text(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or ERROR_LINE.search(log):
-        raise FitError(f"ngspice failed on {name}, see {folder / name}.log")
-    found = figures(log)
+    try:
+        run_deck(folder, name, text)
+    except MeasureError as error:
+        raise FitError(str(error)) from None
+    found = figures((folder / f"{name}.log").read_text())
     missing = [key for key in needed if key not in found]
     if missing:
         raise FitError(f"{name} printed no {' '.join(missing)}, see {folder / name}.log")
