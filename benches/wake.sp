@@ -7,9 +7,10 @@ komgatelna wake: whole circuit, calibration through d_cosim, four operating slot
 .param emf=6.32m
 .param emf_cal={emf}
 .param tslot=500n ton=150n
-* the first trial starts on the clock edge after reset, and every later slot on its 500 ns grid
+* The priming slot starts on the clock edge after reset, and every later slot on its 500 ns grid:
+* the priming slot, up to five trials with cal_done inside the last, and four operating slots.
 .param tfirst=25n
-.param slots=9
+.param slots=10
 .param tend={tfirst + slots*tslot + 5n}
 .csparam tend={tend}
 .csparam vdd_run={vdd}
@@ -73,7 +74,7 @@ adac [sw_en_l rep_en_l strobe_l code0_l code1_l code2_l code3_l guard_l cal_done
 .control
 set num_threads=1
 save v(rf_out) v(sw) v(sw_en) v(cal_done) v(cal_fail) v(code0) v(code1) v(code2) v(code3)
-+ v(xafe.trise) v(xafe.vb1) i(vvdd) i(vvdig)
++ v(xafe.trise) v(xafe.vb1) i(vvdd) i(vvdig) v(strobe) v(pass_buf) v(gclk)
 * The step is left to the truncation error, so it is fine only while the tone is on.
 tran 0.5n $&tend
 let trise = v(xafe.trise)
@@ -89,10 +90,14 @@ let code0 = v(code0)
 let code1 = v(code1)
 let code2 = v(code2)
 let code3 = v(code3)
+let strobe = v(strobe)
+let pass_buf = v(pass_buf)
+let gclk = v(gclk)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 wrdata wake.txt rf_out sw sw_en cal_done cal_fail code0 code1 code2 code3 trise vb1 i_vdd i_vdig
++ strobe pass_buf gclk
 echo "vdd = $&vdd_run" > params.txt
 echo "vdig = $&vdig_run" >> params.txt
 echo "emf = $&emf_run" >> params.txt

@@ -21,7 +21,8 @@ module cal_sar (
   localparam logic [5:0] SAMPLE_AT  = 6'd3;   // pass is read at the end of this clock
   localparam logic [5:0] LOAD_AT    = 6'd24;  // next code loaded mid off time
 
-  typedef enum logic [1:0] {SEARCH, ZERO, FINISH, DONE} state_t;
+  // PRIME is one unstrobed slot at code 8, so that no trial starts from the power-up state.
+  typedef enum logic [2:0] {PRIME, SEARCH, ZERO, FINISH, DONE} state_t;
 
   state_t     state;
   logic [5:0] cycle;
@@ -52,13 +53,13 @@ module cal_sar (
     if (!rst_n)
       strobe <= 1'b0;
     else
-      strobe <= sw_en_q && (cycle == STROBE_AT);
+      strobe <= sw_en_q && (cycle == STROBE_AT) && (state != PRIME);
   end
 
   // SEARCH
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= SEARCH;
+      state     <= PRIME;
       bit_sel   <= 2'd3;
       found     <= 4'd0;
       fail_flag <= 1'b0;
@@ -99,6 +100,7 @@ module cal_sar (
       endcase
     end else if (cycle == LOAD_AT) begin
       case (state)
+        PRIME:  state  <= SEARCH;
         SEARCH: code_q <= found | probe;
         ZERO:   code_q <= 4'd0;
         FINISH: begin

@@ -129,6 +129,8 @@ def main(argv):
             found = 16 if state["cal_fail"] else state["code"]
             if needed is not None and needed != found:
                 notes.append(f"the fitted law gives {code_name(needed)}")
+            if state["primes"] != [(0, 8, False)]:
+                notes.append("no single priming slot at code 8 ahead of the trials")
             if missed:
                 notes.append(f"model bench missed {', '.join(missed)}")
             records.append((corner, needed, trials, state, notes))
@@ -148,7 +150,8 @@ Every figure below comes from the model, not from the transistors. They were mad
 {commit()}, in `{folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}`.
 
 Each trial runs the operating slot timing (sw_en high for 150 ns of every 500 ns), and its
-decision is the comparator's held answer as the SAR samples it, 35 ns after sw_en rises. The
+decision is the comparator's held answer as the SAR samples it, 35 ns after sw_en rises. An
+unstrobed priming slot at code 8 comes first, so that no trial starts from the power-up state. The
 found code is the one applied once cal_done is high; the guard then lengthens its pulse. The
 needed_code is the least passing code that the model bench prints from its fitted settling
 law (none where even code 15 fails, so cal_fail must rise); a found code that differs from it, and a model bench that missed one of its own rows at

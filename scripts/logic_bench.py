@@ -21,8 +21,11 @@ VDD = 1.8
 RESET_RELEASE = 52e-9
 PERIOD = 10e-9
 SLOT = 500e-9
-SW_ON, SW_OFF = 2.70e-6, 2.85e-6    # sw high after calibration, to see it pass to sw_en
-STOP = 3.2e-6
+SW_ON, SW_OFF = 3.20e-6, 3.35e-6    # sw high after calibration, to see it pass to sw_en
+STOP = 3.7e-6
+# The first-slot case holds pass low from the start until after slot 1's sample (100 ns) and
+# before slot 2's strobe (575 ns), as a comparator would that sees slot 1 start from power-up.
+FORCED_UNTIL = 300e-9
 STEP = 0.1e-9
 SIGNALS = ["clk_raw", "clk", "sw", "sw_en", "rep_en", "strobe", "code0", "code1", "code2",
            "code3", "guard", "cal_done", "cal_fail", "pass"]
@@ -115,7 +118,7 @@ def card_model_name(card):
     return names[0]
 
 
-def deck(vvp, card, parameters):
+def deck(vvp, card, parameters, first_slot_fails=False):
     if card is None:
         overrides = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
         model_name = "front"
@@ -124,6 +127,14 @@ def deck(vvp, card, parameters):
         model_name = card_model_name(card)
         model = f".include {card}"
     saved = " ".join(f"v({name})" for name in SIGNALS)
+    forcing = ""
+    if first_slot_fails:
+        forcing = f"""
+* PASS HELD LOW IN SLOT 1
+vforce force 0 pwl(0 1 {FORCED_UNTIL:.4g} 1 {FORCED_UNTIL + 50e-12:.6g} 0)
+sforce pass 0 force 0 hold_low
+.model hold_low sw vt=0.5 vh=0.1 ron=1 roff=1e12
+"""
     return f"""\
 komgatelna logic bench: cal_sar through d_cosim against the front-end model
 
@@ -166,7 +177,7 @@ nfront rf_in rf_out sw_en rep_en strobe code0 code1 code2 code3 guard pass vdd 0
 rsource rf_in 0 50
 rmixer rf_out 0 5k
 cmixer rf_out 0 200f
-
+{forcing}
 .control
 set num_threads=1
 save {saved}
@@ -218,15 +229,20 @@ def code_at(waves, time):
 
 
 def read_calibration(waves):
-    """Trials (code while sw_en is high, comparator decision held for the SAR's sample) and
-    the state after cal_done."""
+    """Trials (code while sw_en is high, comparator decision held for the SAR's sample), the
+    priming slots (slot index, code, guard) that have no strobe, and the state after cal_done."""
     done = edges(waves, "cal_done")
     done_time = done[0] if len(done) else math.inf
-    trials = []
-    for rise in edges(waves, "sw_en", start=RESET_RELEASE, stop=done_time):
-        trials.append((code_at(waves, rise + 5e-9), level(waves, "pass", rise + 35e-9)))
+    trials, primes = [], []
+    for index, rise in enumerate(edges(waves, "sw_en", start=RESET_RELEASE, stop=done_time)):
+        code = code_at(waves, rise + 5e-9)
+        if len(edges(waves, "strobe", start=rise, stop=rise + 150e-9)):
+            trials.append((code, level(waves, "pass", rise + 35e-9)))
+        else:
+            primes.append((index, code, level(waves, "guard", rise + 5e-9)))
     after = done_time + 100e-9
     state = {
+        "primes": primes,
         "done_ns": done_time * 1e9,
         "cal_done": math.isfinite(done_time) and level(waves, "cal_done", STOP - 1e-9),
         "code": code_at(waves, STOP - 1e-9),
@@ -245,10 +261,10 @@ def read_calibration(waves):
     return trials, state
 
 
-def check(needed, trials, state):
+def check(needed, trials, state, tag=None):
     """Failed checks of one calibration, with their messages."""
     expect_trials, expect_code, expect_fail = expected_search(needed)
-    tag = f"needed {needed if needed < 16 else 'none'}"
+    tag = tag or f"needed {needed if needed < 16 else 'none'}"
     problems = []
 
     def require(ok, what):
@@ -256,6 +272,8 @@ def check(needed, trials, state):
             problems.append(f"{tag}: {what}")
 
     require(state["cal_done"], "cal_done not high")
+    require(state["primes"] == [(0, 8, False)],
+            f"priming slots {state['primes']}, expected one, first, at code 8 with the guard low")
     require(len(trials) == len(expect_trials),
             f"{len(trials)} trials, expected {len(expect_trials)}")
     for index, (got, want) in enumerate(zip(trials, expect_trials)):
@@ -318,16 +336,17 @@ def write_spiceinit(folder, osdi):
         f"set ngbehavior=hsa\nset num_threads=1\nosdi {osdi}\n")
 
 
-def run_case(folder, vvp, osdi, needed=None, card=None):
+def run_case(folder, vvp, osdi, needed=None, card=None, first_slot_fails=False):
     """One calibration: the needed code set through the model's parameters, or the model as a
-    fitted card gives it."""
+    fitted card gives it; first_slot_fails holds pass low through slot 1."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(vvp, folder / "cal_sar.vvp")
     parameters = case_parameters(needed) if card is None else {}
     unknown = sorted(set(parameters) - model_parameters())
     if unknown:
         raise BenchError(f"the model has no parameter {' '.join(unknown)}")
-    waves = simulate_with_model(folder, osdi, deck("cal_sar.vvp", card, parameters))
+    waves = simulate_with_model(folder, osdi,
+                                deck("cal_sar.vvp", card, parameters, first_slot_fails))
     trials, state = read_calibration(waves)
     return trials, state, waves
 
@@ -345,7 +364,14 @@ def simulate_with_model(folder, osdi, text):
 
 
 # MAIN
-NEEDED = [0, 1, 8, 9, 15, 16]
+# (needed code, pass held low in slot 1); code 8 passes in every trial slot but the first, so a
+# search whose first trial runs in slot 1 finds 9
+CASES = [(0, False), (1, False), (8, False), (9, False), (15, False), (16, False), (8, True)]
+
+
+def case_name(needed, first_slot_fails):
+    name = f"needed {needed if needed < 16 else 'none'}"
+    return name + ", slot 1 fails" if first_slot_fails else name
 
 
 def main(argv):
@@ -360,11 +386,14 @@ def main(argv):
         x_outputs = reset_test(folder.mkdir(parents=True, exist_ok=True) or folder)
         vvp, osdi = build(folder)
         failures = []
-        for needed in NEEDED:
-            trials, state, _ = run_case(folder / f"needed_{needed}", vvp, osdi, needed)
-            problems = check(needed, trials, state)
+        for needed, first_slot_fails in CASES:
+            sub = f"needed_{needed}" + ("_slot1_fails" if first_slot_fails else "")
+            trials, state, _ = run_case(folder / sub, vvp, osdi, needed,
+                                        first_slot_fails=first_slot_fails)
+            problems = check(needed, trials, state, case_name(needed, first_slot_fails))
             failures += problems
-            print(f"needed {needed if needed < 16 else 'none'}: trials {describe(trials)}, "
+            print(f"{case_name(needed, first_slot_fails)}: priming {len(state['primes'])}, "
+                  f"trials {describe(trials)}, "
                   f"code {state['code']}, cal_fail {int(state['cal_fail'])}, "
                   f"cal_done at {state['done_ns']:.0f} ns")
         for problem in failures:

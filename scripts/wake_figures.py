@@ -12,10 +12,13 @@ from slot_measure import (MeasureError, average, crossings, least_gain_db,  # no
                           pulse_width_ns, read_table, settle_ns, slots)
 
 COLUMNS = ["rf_out", "sw", "sw_en", "cal_done", "cal_fail", "code0", "code1", "code2", "code3",
-           "trise", "vb1", "i_vdd", "i_vdig"]
+           "trise", "vb1", "i_vdd", "i_vdig", "strobe", "pass_buf", "gclk"]
 OPERATING_SLOTS = 4
 SLOT_NS = 500.0
 STROBE_NS = 15.0
+MID_CODE = 8
+CODE_AT_NS = 5.0
+SAMPLE_NS = (35.0, 45.0)     # cal_sar reads pass on the clock edge 40 ns after its slot starts
 STANDBY_NS = (249.0, 349.0)  # ends 1 ns before the next Switch edge
 
 
@@ -40,6 +43,30 @@ def read_params(path):
     return params
 
 
+def calibration_slots(table, half_dig, t_done):
+    """Slots before cal_done: the priming slots (no strobe) as (rise, fall), and the trials as
+    (rise, fall, code, verdict), the verdict being pass as the logic's clock edge samples it."""
+    time = table["time"]
+    strobes = crossings(time, table["strobe"], half_dig, True)
+    clock = crossings(time, table["gclk"], half_dig, True)
+    primes, trials = [], []
+    for rise, fall in slots(time, table["sw_en"], half_dig):
+        if rise >= t_done:
+            continue
+        if not np.any((strobes > rise) & (strobes < fall)):
+            primes.append((rise, fall))
+            continue
+        edges = clock[(clock > rise + SAMPLE_NS[0] * 1e-9) & (clock < rise + SAMPLE_NS[1] * 1e-9)]
+        if not len(edges):
+            raise MeasureError(f"no clock edge samples the trial at {rise * 1e9:.1f} ns")
+        at = rise + CODE_AT_NS * 1e-9
+        code = sum(int(np.interp(at, time, table[f"code{bit}"]) > half_dig) << bit
+                   for bit in range(4))
+        verdict = int(np.interp(edges[0], time, table["pass_buf"]) > half_dig)
+        trials.append((rise, fall, code, verdict))
+    return primes, trials
+
+
 def wake_figures(table, params):
     """Every figure of the wake bench, as an ordered list of (name, value)."""
     missing = [name for name in COLUMNS if name not in table]
@@ -61,7 +88,7 @@ def wake_figures(table, params):
     code = sum(level(f"code{bit}") << bit for bit in range(4))
     figures = [("code", code), ("cal_fail", level("cal_fail")), ("cal_done_us", t_done * 1e6)]
 
-    trials = [pair for pair in slots(time, table["sw_en"], half_dig) if pair[0] < t_done]
+    primes, trials = calibration_slots(table, half_dig, t_done)
     enable_rises = crossings(time, table["sw_en"], half_dig, True)
     operating = []
     for rise, fall in slots(time, table["sw"], half_dig):
@@ -74,10 +101,18 @@ def wake_figures(table, params):
         raise MeasureError(f"{len(operating)} operating slots after calibration, "
                            f"{OPERATING_SLOTS} needed")
     operating = operating[:OPERATING_SLOTS]
+    if trials[0][2] != MID_CODE:
+        raise MeasureError(f"the first trial runs code {trials[0][2]}, not {MID_CODE}")
+    figures.append(("priming_slots", len(primes)))
     figures.append(("trials", len(trials)))
 
-    # PULSE WIDTHS AND BIAS AT THE STROBE
-    for index, (rise, fall) in enumerate(trials, 1):
+    # CALIBRATION SLOTS, PULSE WIDTHS AND BIAS AT THE STROBE
+    for index, (rise, fall) in enumerate(primes, 1):
+        figures.append((f"trise_prime{index}_ns",
+                        pulse_width_ns(time, table["trise"], rise, fall, half_vdd)))
+    for index, (rise, fall, trial_code, verdict) in enumerate(trials, 1):
+        figures.append((f"trial{index}_code", trial_code))
+        figures.append((f"trial{index}_pass", verdict))
         figures.append((f"trise_trial{index}_ns",
                         pulse_width_ns(time, table["trise"], rise, fall, half_vdd)))
     for index, (rise, fall) in enumerate(operating, 1):
@@ -95,7 +130,7 @@ def wake_figures(table, params):
     for index, (value, slot_gain) in enumerate(zip(settle, gain), 1):
         figures.append((f"settle_slot{index}_ns", value))
         figures.append((f"gain_slot{index}_db", slot_gain))
-    figures.append(("settle_mid_ns", settle_ns(time, output, *trials[0])))
+    figures.append(("settle_mid_ns", settle_ns(time, output, *trials[0][:2])))
     figures.append(("settle_ns", max(settle)))
     figures.append(("gain_db", min(gain)))
 

@@ -48,7 +48,7 @@ module cal_sar_reset_tb;
     // calibration with an unknown comparator, then with a known one
     // sw is ignored until cal_done, so it stays unknown until the last trial has ended.
     #40 rst_n = 1'b1;
-    repeat (4) @(negedge rep_en);
+    repeat (5) @(negedge rep_en);
     sw = 1'b0;
     wait (cal_done === 1'b1);
     #100 sw = 1'b1;

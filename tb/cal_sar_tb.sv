@@ -50,30 +50,40 @@ module cal_sar_tb;
     end
   endtask
 
-  // TRIAL MONITOR
-  int        trials;
+  // SLOT MONITOR
+  // A slot without a strobe is a priming slot; exactly one, at code 8 with the guard low,
+  // must come before the first trial.
+  int         trials;
+  int         primes;
+  int         slot_count;
   logic [3:0] trial_code [8];
-  realtime   sw_rise;
-  realtime   last_rise;
-  int        strobe_errors;
-  int        width_errors;
-  int        period_errors;
-  int        code_errors;
-  int        rep_errors;
+  logic [3:0] slot_code;
+  int         slot_strobes;
+  realtime    sw_rise;
+  realtime    last_rise;
+  int         strobe_errors;
+  int         width_errors;
+  int         period_errors;
+  int         code_errors;
+  int         rep_errors;
+  int         prime_errors;
 
   task automatic clear_monitor();
     trials = 0;
+    primes = 0;
+    slot_count = 0;
     strobe_errors = 0;
     width_errors = 0;
     period_errors = 0;
     code_errors = 0;
     rep_errors = 0;
+    prime_errors = 0;
     last_rise = -1.0;
   endtask
 
   always @(posedge sw_en) if (!cal_done) begin
-    if (trials < 8) trial_code[trials] = code;
-    trials++;
+    slot_code = code;
+    slot_strobes = 0;
     if (last_rise >= 0.0 && $realtime - last_rise != 500.0) period_errors++;
     last_rise = $realtime;
     sw_rise = $realtime;
@@ -81,10 +91,22 @@ module cal_sar_tb;
 
   always @(negedge sw_en) if (!cal_done) begin
     if ($realtime - sw_rise != 150.0) width_errors++;
-    if (code !== trial_code[(trials - 1) % 8]) code_errors++;
+    if (code !== slot_code) code_errors++;
+    if (slot_strobes == 0) begin
+      primes++;
+      if (slot_count != 0 || slot_code !== 4'd8 || guard !== 1'b0) prime_errors++;
+    end else begin
+      if (trials < 8) trial_code[trials] = slot_code;
+      trials++;
+      if (slot_strobes != 1) strobe_errors++;
+    end
+    slot_count++;
   end
 
-  always @(posedge strobe) if ($realtime - sw_rise != 15.0) strobe_errors++;
+  always @(posedge strobe) begin
+    slot_strobes++;
+    if ($realtime - sw_rise != 15.0) strobe_errors++;
+  end
 
   always @(negedge clk_raw) if (!cal_done && rep_en !== sw_en) rep_errors++;
 
@@ -117,6 +139,9 @@ module cal_sar_tb;
     level = least;
     unresolved = unknown;
     sw = hold_sw;
+    // pass starts at the opposite of the first trial's answer, so a decision taken in the
+    // priming slot changes the trial codes
+    pass = (8 < least);
     rst_n = 1'b0;
     #23;
     clear_monitor();
@@ -133,6 +158,9 @@ module cal_sar_tb;
     check(code === expect_code[3:0],
           $sformatf("%s: applied code %0d, expected %0d", tag, code, expect_code));
     check(cal_fail === expect_fail, $sformatf("%s: cal_fail %b", tag, cal_fail));
+    check(primes == 1 && prime_errors == 0,
+          $sformatf("%s: %0d priming slots, %0d of them not first at code 8 with the guard low",
+                    tag, primes, prime_errors));
     check(trials == expect_count,
           $sformatf("%s: %0d trials, expected %0d", tag, trials, expect_count));
     for (int i = 0; i < expect_count && i < trials; i++)

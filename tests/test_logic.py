@@ -60,16 +60,18 @@ def test_cosim_smoke(tmp_path):
     assert status == 0, log
 
     values = figures(log)
-    for name in ("code", "strobe_delay_ns", "trial4_ns", "done_ns", "cal_fail", "guard",
+    for name in ("code", "strobe_delay_ns", "first_strobe_ns", "trial4_ns", "done_ns", "cal_fail", "guard",
                  "rep_en", "first_trial_bit3"):
         assert name in values, f"{name} missing from the ngspice output:\n{log}"
 
-    # Reset is released at 52 ns, so trial k starts on the clock edge at 60 + 500 k ns.
+    # Reset is released at 52 ns, so the priming slot starts on the clock edge at 60 ns and
+    # trial k at 560 + 500 k ns; the first strobe is trial 0's.
     assert values["code"] == 9
     assert values["cal_fail"] == 0
     assert values["guard"] == 1
     assert values["rep_en"] == 0
     assert values["first_trial_bit3"] == 1
     assert values["strobe_delay_ns"] == pytest.approx(15.0, abs=0.05)
-    assert values["trial4_ns"] == pytest.approx(1560.0, abs=1.0)
-    assert values["done_ns"] == pytest.approx(1810.0, abs=1.0)
+    assert values["first_strobe_ns"] == pytest.approx(575.0, abs=1.0)
+    assert values["trial4_ns"] == pytest.approx(2060.0, abs=1.0)
+    assert values["done_ns"] == pytest.approx(2310.0, abs=1.0)

@@ -22,7 +22,7 @@ def slot_output(t, rise, fall, offset0=0.0, tau_mean=0.0, amp=0.05, tau_amp=0.0)
     """Output of one slot: mean decays from offset0, amplitude rises to amp, zero outside."""
     local = t - rise
     on = (local >= 0) & (t < fall)
-    mean = 0.8 + (offset0 * np.exp(-local / tau_mean) if tau_mean else 0.0)
+    mean = 0.8 + (offset0 * np.exp(-np.maximum(local, 0) / tau_mean) if tau_mean else 0.0)
     envelope = amp * (1 - np.exp(-local / tau_amp)) if tau_amp else amp
     return np.where(on, mean + envelope * np.sin(2 * np.pi * F * t), 0.0)
 
@@ -80,15 +80,21 @@ def test_average_power_window():
         sm.average(t, p, 0.5e-6, 2e-6)
 
 
-def wake_table(settles, gains, standby_ua=(2.0,) * 4, tail_ma=0.0, tail_ns=20.0):
-    """A whole wake record: one trial, cal_done, then operating slots with given settle and gain.
+SLOT_LAG = 1.3e-9     # sw_en after the logic's clock edge
+
+
+def wake_table(settles, gains, standby_ua=(2.0,) * 4, tail_ma=0.0, tail_ns=20.0,
+               trial_codes=(8, 4)):
+    """A whole wake record: a priming slot, two trials (the first passes, the second fails),
+    cal_done, then operating slots with given settle and gain.
 
     After each operating slot the supply current falls to that slot's standby level plus a tail
     that decays from tail_ma.
     """
-    t = np.arange(0, 2.65e-6, STEP)
+    t = np.arange(0, 3.6e-6, STEP)
     vdig = 1.8
-    rises = [0.5e-6 + k * 0.5e-6 for k in range(4)]
+    prime, trial_rises = 0.02e-6, (0.52e-6, 1.02e-6)
+    rises = [1.52e-6 + k * 0.5e-6 for k in range(4)]
     sw = np.zeros_like(t)
     out = np.zeros_like(t)
     trise = np.zeros_like(t)
@@ -98,19 +104,38 @@ def wake_table(settles, gains, standby_ua=(2.0,) * 4, tail_ma=0.0, tail_ns=20.0)
                            amp=EMF / 2 * 10 ** (gain / 20))
         trise[(t >= rise) & (t < rise + 6e-9)] = vdig
     sw_en = sw.copy()
-    sw_en[(t >= 0.1e-6) & (t < 0.25e-6)] = vdig
-    out += slot_output(t, 0.1e-6, 0.25e-6, offset0=0.1, tau_mean=8e-9, amp=EMF)
-    trise[(t >= 0.1e-6) & (t < 0.104e-6)] = vdig
-    done = np.where(t > 0.4e-6, vdig, 0.0)
+    strobe = np.zeros_like(t)
+    pass_buf = np.zeros_like(t)
+    code = np.zeros_like(t, dtype=int)
+    # the priming slot settles slowly and has a long pulse, so figures taken from it show
+    sw_en[(t >= prime) & (t < prime + 150e-9)] = vdig
+    out += slot_output(t, prime, prime + 150e-9, offset0=0.1, tau_mean=30e-9, amp=EMF)
+    trise[(t >= prime) & (t < prime + 9e-9)] = vdig
+    code[t < trial_rises[0] - 250e-9] = 8
+    for index, (rise, trial_code) in enumerate(zip(trial_rises, trial_codes)):
+        sw_en[(t >= rise) & (t < rise + 150e-9)] = vdig
+        strobe[(t >= rise + 15e-9) & (t < rise + 20e-9)] = vdig
+        code[(t >= rise - 250e-9) & (t < rise + 250e-9)] = trial_code
+        # the comparator answers 4 ns after the strobe and holds until the next one
+        pass_buf[(t >= rise + 19e-9) & (t < rise + 519e-9)] = vdig * (index == 0)
+    out += slot_output(t, trial_rises[0], trial_rises[0] + 150e-9, offset0=0.1, tau_mean=8e-9,
+                       amp=EMF)
+    trise[(t >= trial_rises[0]) & (t < trial_rises[0] + 4e-9)] = vdig
+    trise[(t >= trial_rises[1]) & (t < trial_rises[1] + 3e-9)] = vdig
+    done = np.where(t > 1.3e-6, vdig, 0.0)
+    code[t > 1.3e-6] = 5
+    gclk = np.where(((t - prime + SLOT_LAG) % 10e-9 < 5e-9) & (t < 1.3e-6), vdig, 0.0)
     i_vdd = np.where(sw > 0, -5e-3, -2e-6)
     for rise, level in zip(rises, standby_ua):
         fall = rise + 150e-9
         off = (t >= fall) & (t < fall + 350e-9)
         i_vdd[off] = -(level * 1e-6 + tail_ma * 1e-3 * np.exp(-(t[off] - fall) / (tail_ns * 1e-9)))
     table = {"time": t, "rf_out": out, "sw": sw, "sw_en": sw_en, "cal_done": done,
-             "cal_fail": np.zeros_like(t), "code0": done, "code1": np.zeros_like(t),
-             "code2": done, "code3": np.zeros_like(t), "trise": trise, "vb1": 0.6 + 0 * t,
-             "i_vdd": i_vdd, "i_vdig": -1e-6 + 0 * t}
+             "cal_fail": np.zeros_like(t), "trise": trise, "vb1": 0.6 + 0 * t,
+             "i_vdd": i_vdd, "i_vdig": -1e-6 + 0 * t, "strobe": strobe, "pass_buf": pass_buf,
+             "gclk": gclk}
+    for bit in range(4):
+        table[f"code{bit}"] = vdig * ((code >> bit) & 1).astype(float)
     return table, {"vdd": 1.8, "vdig": vdig, "emf": EMF}
 
 
@@ -123,14 +148,38 @@ def test_worst_slot_in_both_orders(order):
     assert figures["settle_ns"] == pytest.approx(9 * np.log(0.1 / 0.015), abs=0.5)
     assert figures["gain_db"] == pytest.approx(11.0, abs=0.1)
     assert figures["code"] == 5
-    assert figures["trials"] == 1
-    assert figures["trise_trial1_ns"] == pytest.approx(4.0, abs=0.05)
-    assert figures["trise_slot1_ns"] == pytest.approx(6.0, abs=0.05)
-    assert figures["settle_mid_ns"] == pytest.approx(8 * np.log(0.1 / 0.015), abs=0.5)
     on_share = 150 / 500
     power = 1.8 * (5e-3 * on_share + 2e-6 * (1 - on_share)) + 1.8 * 1e-6
     assert figures["p_avg_mw"] == pytest.approx(power * 1e3, rel=0.02)
     assert figures["i_off_circuit_ua"] == pytest.approx(3.0, rel=0.02)
+
+
+def test_priming_slot_and_trial_verdicts():
+    table, params = wake_table([3e-9] * 4, [12.0] * 4)
+    figures = dict(wf.wake_figures(table, params))
+    assert figures["priming_slots"] == 1
+    assert figures["trials"] == 2
+    assert figures["trise_prime1_ns"] == pytest.approx(9.0, abs=0.05)
+    assert (figures["trial1_code"], figures["trial1_pass"]) == (8, 1)
+    assert (figures["trial2_code"], figures["trial2_pass"]) == (4, 0)
+    assert figures["trise_trial1_ns"] == pytest.approx(4.0, abs=0.05)
+    assert figures["trise_trial2_ns"] == pytest.approx(3.0, abs=0.05)
+    assert figures["trise_slot1_ns"] == pytest.approx(6.0, abs=0.05)
+    # from the first trial, not from the priming slot (30 ns)
+    assert figures["settle_mid_ns"] == pytest.approx(8 * np.log(0.1 / 0.015), abs=0.5)
+
+
+def test_first_trial_off_code_8_fails():
+    table, params = wake_table([3e-9] * 4, [12.0] * 4, trial_codes=(4, 8))
+    with pytest.raises(sm.MeasureError):
+        wf.wake_figures(table, params)
+
+
+def test_trial_without_a_sampling_edge_fails():
+    table, params = wake_table([3e-9] * 4, [12.0] * 4)
+    table["gclk"][(table["time"] > 1.0e-6) & (table["time"] < 1.3e-6)] = 0.0
+    with pytest.raises(sm.MeasureError):
+        wf.wake_figures(table, params)
 
 
 @pytest.mark.parametrize("levels", [(2.0, 5.0, 3.0, 4.0), (4.0, 3.0, 5.0, 2.0)])

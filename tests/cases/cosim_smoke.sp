@@ -1,4 +1,4 @@
-cal_sar through d_cosim: reset, four trials, expected code 9
+cal_sar through d_cosim: reset, a priming slot, four trials, expected code 9
 
 .option num_threads=1
 .param vdd=1.8
@@ -8,8 +8,9 @@ vdd vdd 0 {vdd}
 vclk clk_a 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 vrst rst_a 0 pwl(0 0 52n 0 52.1n {vdd})
 vsw sw_a 0 0
-* Trial 0 (sampled at 100 ns) fails, every later trial passes.
-vpass pass_a 0 pwl(0 0 300n 0 300.1n {vdd})
+* pass is high through the priming slot, which must not decide on it; trial 0 (sampled at
+* 600 ns) fails and every later trial passes.
+vpass pass_a 0 pwl(0 {vdd} 300n {vdd} 300.1n 0 800n 0 800.1n {vdd})
 
 * BRIDGES IN
 ain [clk_a rst_a sw_a pass_a] [clk_raw rst_d sw_d pass_d] to_digital
@@ -43,27 +44,29 @@ rload2 cal_done 0 100k
 
 .control
 set num_threads=1
-tran 100p 2.4u
-meas tran t_sw when v(sw_en)=0.9 rise=1
+tran 100p 2.9u
+meas tran t_sw when v(sw_en)=0.9 rise=2
+meas tran t_first_strobe when v(strobe)=0.9 rise=1
 meas tran t_strobe when v(strobe)=0.9 rise=1
-meas tran t_trial4 when v(sw_en)=0.9 rise=4
+meas tran t_trial4 when v(sw_en)=0.9 rise=5
 meas tran t_done when v(cal_done)=0.9 rise=1
-meas tran c0 find v(code0) at=2.3u
-meas tran c1 find v(code1) at=2.3u
-meas tran c2 find v(code2) at=2.3u
-meas tran c3 find v(code3) at=2.3u
-meas tran fail find v(cal_fail) at=2.3u
-meas tran guard_end find v(guard) at=2.3u
-meas tran rep_end find v(rep_en) at=2.3u
-meas tran first_code3 find v(code3) at=100n
+meas tran c0 find v(code0) at=2.8u
+meas tran c1 find v(code1) at=2.8u
+meas tran c2 find v(code2) at=2.8u
+meas tran c3 find v(code3) at=2.8u
+meas tran fail find v(cal_fail) at=2.8u
+meas tran guard_end find v(guard) at=2.8u
+meas tran rep_end find v(rep_en) at=2.8u
+meas tran first_code3 find v(code3) at=600n
 let code = (c0 gt 0.9) + 2 * (c1 gt 0.9) + 4 * (c2 gt 0.9) + 8 * (c3 gt 0.9)
 let strobe_delay_ns = (t_strobe - t_sw) * 1e9
+let first_strobe_ns = t_first_strobe * 1e9
 let done_ns = t_done * 1e9
 let trial4_ns = t_trial4 * 1e9
 let cal_fail = fail gt 0.9
 let guard = guard_end gt 0.9
 let rep_en = rep_end gt 0.9
 let first_trial_bit3 = first_code3 gt 0.9
-print code strobe_delay_ns trial4_ns done_ns cal_fail guard rep_en first_trial_bit3
+print code strobe_delay_ns first_strobe_ns trial4_ns done_ns cal_fail guard rep_en first_trial_bit3
 .endc
 .end

@@ -22,6 +22,15 @@ note says otherwise.
   time 0.
 - **Icarus 13 crash.** vvp segfaulted when a task took a queue argument. Fix: the trial codes are
   passed as a packed 20-bit vector.
+- **The first trial started from power-up.** The slot counter left reset at its last clock, so
+  the code-8 trial, which decides the top bit, ran in the first slot after power-up, and that
+  slot needs about 10% more width than later ones. At tt the wake bench (extracted core) failed
+  code 8 in that slot and found code 9 (settle 12.30 ns, settle_mid 87.7 ns). Fix: one priming
+  slot before the first trial, with sw_en and rep_en high for 15 clocks at code 8, the guard low
+  and no strobe, so calibration ends 500 ns later. The wake bench now finds code 8 at tt (code 8
+  passes, 4, 6 and 7 fail; settle 11.89 ns, settle_mid 34.4 ns) and code 4 at ss_hot as before
+  (8 and 4 pass, 2 and 3 fail; settle 11.48 ns). A logic bench case holds pass low through
+  slot 1 with code 8 needed: the old logic found 9 there, the new one finds 8.
 
 ## Pulse generator and DAC
 
