@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= 8
 
 .PHONY: all rtl model model-sweep flow logic cal-records gmid layout layout-plot test unit \
-  signoff wake wake-strong crossings datasheet pending clean
+  signoff wake wake-strong crossings datasheet pending cpu-table clean
 
 all: rtl
 
@@ -83,12 +83,17 @@ signoff: rtl layout model
 
 test: unit signoff pending
 
+# RUN TIME BY BENCH, FROM THE LOGS OF THE LAST SIGNOFF RUN
+cpu-table:
+	$(PYTHON) scripts/ci_cpu.py $(patsubst signoff/%.toml,$(BUILD)/signoff/%,$(CONFIGS))
+
 pending:
 	@echo "== signoff/pending =="
 	@cat signoff/pending
 
 # MAIN JOB: WHOLE CIRCUIT AT TT
-wake: rtl
+# d_cosim loads the compiled logic, and every bench simulates the extracted core
+wake: rtl layout
 	signoff sim $(CONFIG) wake --corner tt --samples 0
 
 # STRONG SIGNAL, RECORDED IN THE README
