@@ -8,6 +8,11 @@ komgatelna iip3: two-tone intermodulation of the afe in the on state
 * 50 ns windows hold whole periods of all four. amp is each tone's EMF amplitude.
 .param amp=0.02
 
+* SOLVER
+* KLU runs the three transients about a quarter faster than the default solver with the same
+* figures. The 5 ps step stays, because a 10 ps step moved iip3_dbm by 0.05 dB.
+.option klu
+
 * SUPPLY AND CONTROLS
 * sw_en is high from the start, so the run begins at the on-state operating point
 vdd vdd 0 {vdd}
