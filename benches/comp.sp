@@ -2,10 +2,22 @@ komgatelna comp: input-referred offset from a slow ramp, filters included
 .option num_threads=1
 
 .param vcm=1.24
-.param span=15m
-.param tramp=1.5u
+
+* RAMP
+* 20 mV/us is 0.2 mV a strobe period, which is the offset's resolution. The span of 8 mV each way
+* is 4.9 sigma of offset, and a sample beyond it leaves t_high unmeasured and fails the run. A
+* span that differs by a multiple of 0.2 mV shifts the ramp by whole strobe periods and gives the
+* same offsets. The 20 ps step stays, because 50 ps moved 11 of the 30 samples by one step.
+.param span=8m
+.param slope=20k
+.param tramp={2 * span / slope}
 .param tstart=20n
 .param tstop={tstart + tramp + 10.2n}
+* the input steps up to this level for the idle current
+.param vidle={vcm + 15m}
+.param tend={tstop + 219.8n}
+.csparam tend={tend}
+.csparam tidle={tend - 50n}
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -15,7 +27,8 @@ vvdig vdig 0 {vdig}
 * The sources stand in for the drain and the replica, a few hundred ohms each.
 vinn inn_src 0 {vcm}
 rinn inn_src inn 300
-vinp inp_src 0 pwl(0 {vcm - span} {tstart} {vcm - span} {tstart + tramp} {vcm + span})
+vinp inp_src 0 pwl(0 {vcm - span} {tstart} {vcm - span} {tstart + tramp} {vcm + span}
++ {tstop} {vidle})
 rinp inp_src inp 300
 
 * STROBE, 100 MHZ THROUGH A KIT BUFFER
@@ -33,7 +46,7 @@ xload out 0 0 vdig vdig out_b sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(inp_src) v(inn_src) v(strobe) v(out) i(vvdd)
-tran 20p 1.75u
+tran 20p $&tend
 meas tran t_strobe0 when v(strobe)=0.9 rise=1
 meas tran t_high when v(out)=0.9 rise=1 from=30n
 let period = 10n
@@ -42,7 +55,7 @@ meas tran vp find v(inp_src) at=t_decide
 meas tran vn find v(inn_src) at=t_decide
 let offset_mv = (vp - vn) * 1000
 let delay_ns = (t_high - t_decide) * 1e9
-meas tran i_idle avg i(vvdd) from=1.70u to=1.75u
+meas tran i_idle avg i(vvdd) from=$&tidle to=$&tend
 let idle_na = -i_idle * 1e9
 print offset_mv delay_ns idle_na
 .endc

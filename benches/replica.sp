@@ -29,7 +29,9 @@ rmix rf_out 0 5k
 .control
 set num_threads=1
 save v(xafe.xcomp.inpf) v(xafe.xcomp.innf) v(xafe.trise)
-tran 0.1n 500n
+* A 1 ns step cap moves delta_mv by under 0.01 mV against 0.1 ns and runs six times faster. It
+* moves the end of trise by up to 0.7 ns, which matters only to the check below.
+tran 0.1n 500n 0 1n
 
 * The comparator sees both levels through its own input filters.
 meas tran t_trise_end when v(xafe.trise)=0.9 fall=last
