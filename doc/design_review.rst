@@ -233,3 +233,34 @@ part stands in ``signoff/pending``.
      - No release phase is built; the case is recorded.
      - ``make wake-strong`` (calibration at -20 dBm, operation at -40 dBm) at tt and ss_cold,
        recorded in the README and listed in ``signoff/pending`` where it misses 20 ns.
+   * - D6
+     - ``make wake``, the README's main command, stopped on a fresh clone with "layout of core:
+       there is no file build/layout/core.gds": the target built the logic but not the layout.
+       CI never ran it, because ``make test`` builds the layout first.
+     - high
+     - ``wake`` depends on ``rtl`` and ``layout``. Every target that simulates (wake,
+       wake-strong, logic, flow, model-sweep, cal-records, crossings, datasheet, gmid, signoff,
+       test) was started from a fresh clone and builds what it simulates.
+     - ``.ci/run`` runs ``make wake`` on its clean checkout before anything else is built.
+   * - D7
+     - CI took 176.2 and 208.7 minutes of CPU (user time of ``time bash .ci/run``), against 150.
+       The 15 wake runs are about two thirds of it.
+     - medium
+     - ``make cpu-table`` prints each bench's run time by corner from the logs of the last
+       ``signoff run``, and ``.ci/run`` prints it and its own CPU time from the shell's ``times``.
+       iip3 runs on KLU, replica has a 1 ns step cap and comp a narrower ramp at the same slope,
+       each with the same figures (``doc/failures.md``). The wake, in-use and startup benches still
+       need cuts, and ``ci-cpu`` stands in ``signoff/pending`` until the bound is met.
+     - ``.ci/run`` on a clean clone: it fails above 150 minutes unless ``signoff/pending`` lists
+       ``ci-cpu``, and fails while the line stays after the bound is met.
+       ``tests/test_ci_cpu.py`` holds the table to known run times.
+   * - D9
+     - In ``scripts/slot_measure.py`` a settle reference window of 100 to 150 ns in place of 130 to
+       150 ns, and gain windows from 30 ns in place of 20 ns, each left every unit test passing.
+     - low
+     - Waveforms that make each window count: a mean tail and an amplitude tail that still move
+       between 100 and 150 ns (settle 77.9 and 56.1 ns, 72.1 and 54.1 ns under the mutation), a
+       gain 6 dB short from 20 to 26 ns and far lower before 19 ns (0.0 dB, 5.98 dB under the
+       mutation), and a dip from 146 to 149 ns for the last window.
+     - ``tests/test_slot_windows.py``. Each mutation, applied to a copy of the scripts, fails it
+       while the other unit tests pass.

@@ -120,7 +120,12 @@ configuration in `signoff/`, then the pending list):
 make test
 ```
 
-CI runs `bash .ci/run`, which installs what it uses and then runs `make test`.
+CI runs `bash .ci/run`. It installs what it uses, runs `make wake` on the clean checkout before
+anything else is built (so a target that misses a prerequisite fails CI), then `make test`. At
+the end it prints the run time of each bench by corner (`make cpu-table`, from the logs that
+`signoff run` leaves in `build/signoff/`) and its own CPU time from the shell's `times`, which
+counts every child as `time bash .ci/run` does. CI fails above 150 minutes of user time, unless
+`signoff/pending` lists `ci-cpu`.
 
 Runs kept out of CI, with their results recorded here or in `doc/`:
 
@@ -136,7 +141,8 @@ Runs kept out of CI, with their results recorded here or in `doc/`:
 
 The model, the logic bench and the flow also build and run alone: `make model` compiles
 `model/komgatelna.va` with OpenVAF into `build/model/`, `make logic` runs the logic bench and `make
-flow` the OpenROAD flow.
+flow` the OpenROAD flow. Every target that simulates builds what it simulates first (the logic
+for d_cosim, the core layout, the model), so each one runs from a fresh clone.
 
 ## Tools
 
@@ -148,9 +154,13 @@ flow` the OpenROAD flow.
 - OpenROAD with the kit's stock flow (OpenROAD-flow-scripts) under `FLOW_HOME`, platform sky130hd,
   for the calibration logic. Its `make lvs` is not used.
 - The SKY130 PDK under `PDK_ROOT` (sky130_fd_pr devices, sky130_fd_sc_hd cells and Liberty).
-- Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`).
-- KLayout's Python module (`PYTHON_EXE`) for the core layout script; `signoff` runs the kit's
-  KLayout and Magic DRC, Magic's extraction and netgen's LVS on it.
+- Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`). `.ci/run` installs
+  them with pip into a virtual environment of its own and puts it first on PATH, so every
+  bench's script uses it whatever HOME and the system's Python hold. It also installs make,
+  time, patch and python3-venv with apt-get.
+- KLayout's Python module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`) for the core layout
+  script; `signoff` runs the kit's KLayout and Magic DRC, Magic's extraction and netgen's LVS on
+  it.
 
 ## Layout of the project
 

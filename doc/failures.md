@@ -284,6 +284,42 @@ routed block of the stock OpenROAD flow.
 - **Planted fault sar_applies_failing_code.** With the patch, the logic bench applies code 8
   where code 9 is needed and code 14 where 15 is needed: failures = 2 (x_outputs = 0).
 
+## Build and CI
+
+- **make wake stopped on a fresh clone.** signoff sim reported "layout of core: there is no file
+  build/layout/core.gds", because the target built the logic for d_cosim but not the core layout.
+  CI never ran it, since `make test` builds the layout first. Fix: wake depends on the layout too,
+  every target that simulates was started from a fresh clone, and `.ci/run` runs `make wake`
+  before anything else is built.
+- **CI stopped at pip with the system's PATH.** Without the pyenv shims on PATH, python3 is
+  Debian's 3.13, which has no scipy and refuses `pip install` (externally-managed-environment).
+  Fix: `.ci/run` installs requirements.txt into a virtual environment of its own and puts it first
+  on PATH, so it no longer depends on HOME or on which Python comes first.
+- **CI over its CPU bound.** The CI run of 1b2f21d took 176.2 minutes of user time and a review
+  run 208.7, against 150. Single runs at tt (extracted core, shared machine) gave wake 11.3 min,
+  iip3 6.0, wake_cross 5.5 (ss_cold), startup 1.5, model 1.0, pulse 0.6, replica 0.5 and comp 0.4.
+  The wake bench runs 15 times and is two thirds of the total. Cuts in the benches that change no
+  figure:
+  - iip3 on KLU: 299 s against 394 s run side by side, iip3_dbm -4.4061 against -4.4059 dBm and the
+    IM3 slopes within 0.0001. A 10 ps step cap in place of 5 ps ran in 192 s but moved iip3_dbm to
+    -4.4529 dBm and gv_tone_db by 0.025 dB, so the 5 ps cap stays. A shorter run is no cut either:
+    windows ending anywhere from 60 to 200 ns read -4.21 to -4.58 dBm, so the figure moves with
+    the window's place.
+  - replica with a 1 ns step cap in place of 0.1 ns: 116 s against 566 s for 31 runs, delta_mv
+    within 0.004 mV in every run (sigma 8.1761 against 8.1762 mV). KLU gave nothing on this small
+    circuit.
+  - comp: a 200 ps step cap moved 18 of 30 offsets by 0.2 to 0.4 mV (sigma 1.717 against
+    1.638 mV), and 50 ps still moved 11, so the 20 ps cap stays. The ramp spans 8 mV each way
+    instead of 15 at the same slope, so every input level comes 35 strobe periods earlier. Every
+    offset is the same in all 30 samples (sigma 1.637814 mV both), the decision delays agree
+    within 1e-6 ns, and the 30 runs took 322 s against 561 s.
+  - KLU in the model fit's decks saved under 10% and moved needed_code at tt from 8 to 9, so the
+    fit keeps the default solver.
+- **ngspice's rusage gives wall time here.** Two runs of one deck that shared a single core each
+  printed a total analysis time of 14.5 s, against 7.7 s for the deck alone, so rusage cannot split
+  the CI's CPU time by bench on a loaded machine. The run-time table reads each run's time from
+  the start and end of its log instead, which is its CPU time while every run has a core.
+
 ## Open
 
 - **Calibration at 105 C used at -40 C (wake_cross).** With the DAC's own temperature-flat
