@@ -252,7 +252,7 @@ part stands in ``signoff/pending``.
        each with the same figures (``doc/failures.md``). The wake, in-use and startup benches still
        need cuts, and ``ci-cpu`` stands in ``signoff/pending`` until the bound is met.
      - ``.ci/run`` on a clean clone: it fails above 150 minutes unless ``signoff/pending`` lists
-       ``ci-cpu``, and fails while the line stays after the bound is met.
+       ``ci-cpu``, and fails while the line stays once a passing run meets the bound.
        ``tests/test_ci_cpu.py`` holds the table to known run times.
    * - D9
      - In ``scripts/slot_measure.py`` a settle reference window of 100 to 150 ns in place of 130 to
