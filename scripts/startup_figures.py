@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import os
+import pathlib
 import sys
 
 import numpy as np
@@ -12,8 +13,10 @@ from bench_io import crossings  # noqa: E402
 COLUMNS = ("time", "v(vdd)", "v(sw_en)", "v(en)", "v(en_b)", "v(trise)", "v(trise_b)", "v(bypass)",
            "v(bypass_b)", "v(xbias.vrs)", "v(vb1)", "v(vb2)", "v(vbsink)", "v(xcore.gate1)",
            "v(xcore.gate2)", "v(xcore.xbuf.sgate)")
-CASES = ("powerup", "slot1", "slot2", "slot3", "slot4", "slot5", "slot6")
-LONG_SLOTS = 5        # slots 1 to 5 run the long code, slot 6 the code near calibration's
+CASES = ("powerup", "slot1", "slot2", "slot3", "slot4", "probe1", "probe2", "probe3", "probe4",
+         "slot5", "slot6")
+LONG_SLOTS = (0, 1, 2, 3, 8)  # slots 1 to 5 among the gated slots run the long code
+PROBES = (4, 5, 6, 7)         # the probe slots, whose codes halve towards the strobe code
 TOLERANCE = 0.02      # reference current band, fraction of final
 FINAL_WINDOW = 20e-9  # final value is the mean over the last 20 ns before en falls
 GUARD = 1e-9          # the window ends this long before en falls, when the header starts to open
@@ -32,6 +35,44 @@ FLAT_NAMES = {"v(xcore.xbuf_sgate)": "v(xcore.xbuf.sgate)"}
 
 class FigureError(Exception):
     pass
+
+
+def read_probes(path):
+    """The deck's strobe lead (ns), its probe slots as (code, lead in ns) and the code it chose."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as problem:
+        raise FigureError(f"cannot read {path}: {problem}") from problem
+    lead, probes, chosen = None, [], None
+    try:
+        for line in lines:
+            words = line.replace("=", " ").split()
+            if not words:
+                continue
+            if words[0] == "strobe_lead_ns":
+                lead = float(words[1])
+            elif words[0] == "probe":
+                probes.append((int(float(words[1])), float(words[2])))
+            elif words[0] == "code_strobe":
+                chosen = int(float(words[1]))
+    except (IndexError, ValueError) as problem:
+        raise FigureError(f"{path}: garbled line ({problem})") from problem
+    if lead is None or chosen is None or len(probes) != len(PROBES):
+        raise FigureError(f"{path}: needs strobe_lead_ns, {len(PROBES)} probe lines and code_strobe")
+    return lead, probes, chosen
+
+
+def strobe_code(probes, lead):
+    """The longest probed code whose bypass ends at least lead before the strobe, 0 when none does.
+    The probes add one bit each, from the top, so the passing codes rise and the last is the longest."""
+    found, bit = 0, 8
+    for code, margin in probes:
+        if code != found + bit:
+            raise FigureError(f"probe of code {code} where the halving search tries {found + bit}")
+        if margin >= lead:
+            found = code
+        bit //= 2
+    return found
 
 
 def read_waves(path):
@@ -139,14 +180,16 @@ def figures(waves):
     # gate errors once the switches are open, worst of the long-code slots, and at the strobe of slot 6
     for label, gate, bias in GATES:
         errors = []
-        for (switch, start, stop), edge in list(zip(slots, edges))[:LONG_SLOTS]:
+        for index in LONG_SLOTS:
+            (switch, start, stop), edge = slots[index], edges[index]
             final = waves[bias][(time >= stop - FINAL_WINDOW) & (time <= stop)].mean()
             errors.append(mean_over(time, waves[gate], edge["bypass"][1] + HOLD, AVERAGE) - final)
         result[f"{label}_err_mv"] = worst(errors) * 1e3
     # the lines while the boost copies still drive them: their mismatch shows here
     for label, line in LINES:
         offsets = []
-        for (switch, start, stop), edge in list(zip(slots, edges))[:LONG_SLOTS]:
+        for index in LONG_SLOTS:
+            (switch, start, stop), edge = slots[index], edges[index]
             final = waves[line][(time >= stop - FINAL_WINDOW) & (time <= stop)].mean()
             begin = edge["trise"][1] - BOOST_END - BOOST_WINDOW
             offsets.append(mean_over(time, waves[line], begin, BOOST_WINDOW) - final)
@@ -162,9 +205,20 @@ def figures(waves):
     return result
 
 
+def strobe_figures(result, path):
+    """code_strobe from the deck, checked against its own probe slots."""
+    lead, probes, chosen = read_probes(path)
+    expected = strobe_code(probes, lead)
+    if chosen != expected:
+        raise FigureError(f"the deck ran code {chosen} in slot 6, its probes give {expected}")
+    result["code_strobe"] = chosen
+    result["strobe_lead_ns"] = lead
+    return result
+
+
 def main(argv):
     def compute(folder):
-        return figures(read_waves(folder / "startup.dat"))
+        return strobe_figures(figures(read_waves(folder / "startup.dat")), folder / "strobe_probes.txt")
 
     return bench_io.run_post("startup_figures", compute, FigureError, argv)
 

@@ -157,6 +157,14 @@ corner.
   reltol=1e-4 with a 1 ns cap, which match a 100 ps cap at that bound within 0.1 ps and 0.01 mV at
   tt in a fifth of the CPU time (51 s against 270 s, extracted core). gate1_strobe_mismatch then
   reads 5 of 10 samples outside 1.5 mV, where it read 4.
+- **The startup bench's fixed strobe code vetoed a width that follows temperature.** Slot 6 ran
+  code 11 at every corner, and with the DAC of crossing attempt 3 code 11 at ss_cold was a 9.6 ns
+  pulse whose bypass was still high at the 15 ns strobe. Fix: four probe slots after slot 4 halve
+  towards the longest code whose bypass ends at least 2 ns before the strobe at the corner (the
+  run stops before each probe and sets its code), and slot 6 runs that code. The script checks
+  the code against the probe file and prints it as code_strobe: 12 at tt, 11 at ss_cold and
+  ss_hot, 13 at ff_cold (extracted core, circuit of 041e6c4). Slot 5 still follows 10 us off. The
+  four probes add about 2 us of simulated time.
 
 ## Core layout and extraction
 
@@ -362,3 +370,63 @@ routed block of the stock OpenROAD flow.
     Steering the vb1 boost source into a dummy diode while trise is low removes the vpm kick
     (sigma 0.91 mV in one-slot decks), but it draws 420 uA whenever en is high, about 0.23 mW at
     tt on top of 3.80 mW against the 4 mW row.
+- **Crossing attempts on the corners-and-core design (block decks).** These attempts use one-slot
+  decks of the drivers, bias, DAC, pulse generator, replica load and the extracted core, two slots
+  a run (the first from the off-state operating point, the second after 350 ns off). The need is
+  the shortest unguarded trise whose drain error at the strobe, in the second slot, is within
+  delta (42.9 mV at ss_cold, 68.9 at ss_hot, 61.7 at tt, 59.5 at ff_cold, 78.4 at ff_hot). As
+  built the needs are 6.61 ns at ss_cold, 2.28 at ss_hot, 2.76 at tt, 3.46 at ff_cold and 1.70
+  at ff_hot, so the need rises 2.9 times from hot to cold at ss and 2.0 times at ff. The vb1 boost
+  source carries 235 uA at ss_cold against 434 uA at ss_hot, and starts about 1.5 ns later there,
+  because vpb's kick lands above the PMOS threshold and the vq mirror is slow at -40 C.
+  - Attempt 1: twice the vpb diode current while trise is high (a second vq mirror behind a switch
+    on trise), with the boost diodes, switches and dummies doubled so that the copies keep the
+    main branches' density. Needs: 4.58, 1.74, 1.84, 2.25 and 1.20 ns. Doubling the boost sources
+    instead made it worse (needed code above 12 at ss_cold): their gates load vpb, which then took
+    6 ns to settle at -40 C. The ratio stays 2.6 at ss and 1.9 at ff, because the boost still has
+    the constant-gm law, and the hot needs fall below the code 0 width (1.80 ns at ss_hot), so
+    with the temperature-flat DAC calibration finds code 0 at the hot corners, outside code_range.
+    A DAC whose unit current mirrors vpb follows the need (width ratio 1.96 at ss, 1.71 at ff) but
+    its code 8 width spreads 2.53 times over the corners (2.43 to 6.15 ns), against the 2.05 that
+    model_width_c8 allows, and its late start adds a fixed part, so code 0 is 0.7 to 0.76 of code 8.
+  - Attempt 2: vpb kicked by charge sharing with a 1.35 pF MIM that sits at ground between slots,
+    in place of the NMOS kick, so that vpb lands near 0.6 V at every corner. Needs: 4.77, 1.68,
+    1.91, 2.67 and 1.31 ns. It shortens the lag at cold but overshoots at hot, so the ratio stays
+    2.8 at ss and 2.0 at ff, and the hot codes fall to 0 as in attempt 1.
+  - Attempt 3: a vb1 slew helper. An lvt follower from the boost rail, switched by trise, pulls vb1
+    up until it is about 100 mV short of its final value; its gate is two diodes above ground (a
+    copy of the vb1 diode at about a seventh of its density and an lvt diode), fed from vpm. Its current
+    falls with temperature (540 uA peak at ss_cold, 200 uA at ss_hot), and the needs became 3.15,
+    about 1.75, 1.6, 1.85 and about 1.15 ns (ratio 1.8 at ss, 1.6 at ff). With a DAC whose unit
+    current is half from its resistor and half from a vpm mirror (width ratio 1.39 at ss and 1.34
+    at ff, code 8 from 2.17 to 3.78 ns) the decks found codes 7 at ss_cold, 0 at ss_hot, 3 at
+    ff_cold and 0 at ff_hot. It failed on two counts. The hot codes are 0, since delta is 69 to
+    78 mV there and the helper brings the drain inside it at any code. And gate2 becomes the
+    slowest line, which calibration does not watch: in the slot from the off-state operating point
+    the drain starts at its leakage level (1.16 V at ss_cold, 1.70 V at ss_hot) instead of near
+    0 V, Cc2 holds about 1 V too much, and TG2 is weak at ss_cold with gate2 between 0.8 and 1.1 V.
+    With guarded pulses of 4.7 to 5.9 ns that slot settled (mean within 15 mV) in 65 to 97 ns at
+    ss_cold and 83 ns at ss_hot, while the later slots settled in 12 to 13 ns. A keeper that holds
+    the drain at ground while sw_en is low draws 19 uA of header leakage at ff_hot.
+  - None of the three is kept; the circuit is that of 041e6c4. What they show: a code found at one
+    end holds at the other with one code of margin only when guard times the DAC's width ratio is
+    at least a code step (about 1.12) times the need's ratio. model_width_c8 holds the DAC's code
+    8 width to a 2.05 spread over all five corners, while the constant-gm current spreads 3.1
+    times (boost 235 uA at ss_cold, 724 uA at ff_hot), of which only 1.75 to 1.85 is temperature,
+    so the tracking part of the DAC has to follow temperature without the process spread, or that
+    row's bounds have to move with the law. The slot after a long idle bounds the guarded pulse at
+    ss_cold from below at about 6.3 ns (gate2 through TG2), and settle_margin bounds it from above
+    at about 7.8 ns (with the 5.95 ns hold there), so that slot needs its own fix (gate2 or Cc2
+    brought to the steady start) before the cold need can be shortened much.
+- **gate1 and gate2 at the strobe with the strobe code of each corner.** With the probe slots the
+  startup bench runs slot 6 at code 12 at tt, in the nominal run and in every one of the ten
+  samples (its bypass ends 2.91 to 3.67 ns before the strobe), where it ran code 11. The bypass
+  now falls 3.6 ns before the strobe instead of 4.8 ns, so the main branch has less time to take
+  off the boost's offset, but the boost also ends later relative to the gates' own settling. In
+  the ten samples at tt (extracted core, circuit of 041e6c4) gate1 reads -2.52 to +0.63 mV with
+  4 outside 1.5 mV (-0.75 mV nominal), against -2.74 to +0.43 mV with 5 outside at code 11, and
+  gate2 reads -6.99 to +4.70 mV with 2 outside 6 mV (-0.32 mV nominal), against -9.35 to
+  +2.47 mV. gate2_strobe_mismatch is now a row within 6 mV and stays pending. No circuit attempt
+  at either row was made on this design; the three attempts above on the older bench remain the
+  record of what was tried, and the spread still comes mostly from the main vb1 diode and source
+  and from the vpm and vpb mirror diodes.
