@@ -1,19 +1,25 @@
-komgatelna wake_run: whole circuit at a fixed code with the guard on, four operating slots
+komgatelna wake_run: whole circuit at a fixed code with the guard on, from the off-state operating point
 .include $ROOT/cells/core.sp
 .include $ROOT/cells/afe.sp
 .option num_threads=1
+* ngspice sets trtol=1 by itself only in decks with XSPICE devices, and this deck has none. At
+* the default of 7 the tone read the gain 1.3 dB low, and reltol=1e-4 reads it within 0.05 dB of
+* a ten times tighter control (doc/convergence.md).
+.option trtol=1 reltol=1e-4 klu
 
 * a tone of -40 dBm available from 50 ohm
 .param emf=6.32m
 .param code=8
 .param tslot=500n ton=150n
 .param tfirst=25n
-.param slots=4
-.param tend={tfirst + slots*tslot + 5n}
+.param slots=1
+.param tend={tfirst + (slots - 1)*tslot + ton + 5n}
 .param bit0={vdig * (code - 2*floor(code/2))}
 .param bit1={vdig * (floor(code/2) - 2*floor(code/4))}
 .param bit2={vdig * (floor(code/4) - 2*floor(code/8))}
 .param bit3={vdig * floor(code/8)}
+* sw to sw_en of the routed logic, as in the wake bench
+.param logic_sw_delay=1.131n
 .csparam tend={tend}
 .csparam vdd_run={vdd}
 .csparam vdig_run={vdig}
@@ -25,7 +31,9 @@ vvdd vdd 0 {vdd}
 vvdig vdig 0 {vdig}
 
 * SOC SIDE: SWITCH
-vsw sw_src 0 pulse(0 {vdig} {tfirst - 0.1n} 200p 200p {ton} {tslot})
+* The dc values hold Switch high for the on-state operating point; the transient starts from the
+* pulses' first values, the off state.
+vsw sw_src 0 dc {vdig} pulse(0 {vdig} {tfirst - 0.1n} 200p 200p {ton} {tslot})
 rsw sw_src sw 50
 
 * RF SOURCE, TONE ONLY IN THE ON WINDOWS
@@ -40,7 +48,8 @@ rmix rf_out 0 5k
 
 * CALIBRATED LOGIC OUTPUTS
 * The levels are those that the logic holds after calibration: the found code, the guard on,
-* the replica and the strobe off, and sw passed through to sw_en.
+* the replica and the strobe off, and sw passed through to sw_en. sw_en_d stands for the logic's
+* output: sw delayed by the routed path, with the 100 ps edges of the wake bench's output bridge.
 vc0 code0_d 0 {bit0}
 vc1 code1_d 0 {bit1}
 vc2 code2_d 0 {bit2}
@@ -48,9 +57,10 @@ vc3 code3_d 0 {bit3}
 vgd guard_d 0 {vdig}
 vrep rep_en_d 0 0
 vstb strobe_d 0 0
+vswd sw_en_d 0 dc {vdig} pulse(0 {vdig} {tfirst + logic_sw_delay - 50p} 100p 100p {ton + 100p} {tslot})
 
 * INTERFACE CELLS
-xbsw sw 0 0 vdig vdig sw_en sky130_fd_sc_hd__buf_2
+xbsw sw_en_d 0 0 vdig vdig sw_en sky130_fd_sc_hd__buf_2
 xbrep rep_en_d 0 0 vdig vdig rep_en sky130_fd_sc_hd__buf_2
 xbstb strobe_d 0 0 vdig vdig strobe sky130_fd_sc_hd__buf_2
 xbc0 code0_d 0 0 vdig vdig code0 sky130_fd_sc_hd__buf_2
@@ -65,6 +75,12 @@ cwps pass_buf 0 5f
 
 .control
 set num_threads=1
+* ON-STATE OPERATING POINT
+op
+let rf_on = v(rf_out)
+echo "rf_on = $&rf_on" > onstate.txt
+
+* TRANSIENT FROM THE OFF STATE
 save v(rf_out) v(sw) v(sw_en) v(xafe.trise) i(vvdd)
 * The step is left to the truncation error, so it is fine only while the tone is on.
 tran 0.5n $&tend

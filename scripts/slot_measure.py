@@ -113,6 +113,15 @@ def least_gain_db(time, output, rise, emf_amplitude, f=F_TONE):
     return min(gains)
 
 
+def edge_delay_ns(time, follower, rise, level, limit_ns=10.0):
+    """Time from rise to follower's next rising crossing of level, in ns; none within limit_ns fails."""
+    later = crossings(time, follower, level, True)
+    later = later[(later >= rise) & (later <= rise + limit_ns * 1e-9)]
+    if not len(later):
+        raise MeasureError(f"no rising edge within {limit_ns:g} ns of {rise * 1e9:.1f} ns")
+    return (later[0] - rise) * 1e9
+
+
 def pulse_width_ns(time, trise, rise, stop, level):
     """Width of the first trise pulse inside [rise, stop], in ns; 0 when there is none."""
     inside = (time >= rise - 2e-9) & (time <= stop)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Calibration at the corner's end of the temperature range, then operation at the other end."""
+"""In-use bench: calibration at the corner, then single slots from the off-state operating point
+with the found code, at the corner's temperature and at the other end of the range."""
 
 import os
 import pathlib
@@ -7,19 +8,26 @@ import re
 import subprocess
 import sys
 
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from slot_measure import (MeasureError, crossings, least_gain_db, read_table,  # noqa: E402
-                          settle_ns, slots)
-from wake_figures import read_params  # noqa: E402
+from slot_measure import (MeasureError, crossings, edge_delay_ns, least_gain_db,  # noqa: E402
+                          per_period, pulse_width_ns, read_table, settle_ns, slots)
+from wake_figures import calibration_slots, read_params  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CAL_DECK = ROOT / "benches" / "wake.sp"
 RUN_DECK = ROOT / "benches" / "wake_run.sp"
 ENDS_C = (-40.0, 105.0)
-CAL_SLOTS = 6        # the priming slot, four trials, a fifth for code 0, and cal_done inside the last
-RUN_SLOTS = 4
+# the priming slot, four trials, a fifth for code 0, and cal_done inside the last; no figure
+# reads the tone after a trial's decision, so the calibration run carries no more of it, and it
+# stops once cal_done is high
+CAL_PARAMS = {"slots": 6, "op_tone": 0, "tone_mid": 0, "stop_at_done": 1}
+# Runs that read no gain keep ngspice's default reltol: the codes and the settle figures did not
+# move with a ten times tighter control (doc/convergence.md), and it halves their time steps.
+TIGHT_OPTION = re.compile(r"^(\.option\b.*?)\s+reltol=1e-4(.*)$", re.MULTILINE)
+OFFSET_AT_NS = 20.0
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b", re.MULTILINE)
+ABORT_LINE = re.compile(r"simulation\(s\) aborted|Timestep too small", re.IGNORECASE)
+TEMP_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?\s*$", re.IGNORECASE)
 
@@ -78,14 +86,35 @@ def compose(template, header, netlist, params, temp=None, given=frozenset()):
     return "\n".join(head) + "\n" + body + "\n"
 
 
-def simulate(folder, name, text):
-    """Run one deck in folder; a non-zero exit or an error line in its log fails."""
+def simulate(folder, name, text, temp=None):
+    """Run one deck in folder; a non-zero exit, an error line or an aborted analysis in its log
+    fails, and so does an analysis at another temperature than temp, when given."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(text)
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or ERROR_LINE.search(log):
+    if result.returncode != 0 or ERROR_LINE.search(log) or ABORT_LINE.search(log):
         raise MeasureError(f"ngspice failed on {name}, see {folder / name}.log")
+    if temp is not None:
+        check_temperature(log, name, temp)
+    return log
+
+
+def check_temperature(log, name, temp):
+    """Every analysis in the log ran at temp."""
+    temps = {float(value) for value in TEMP_LINE.findall(log)}
+    if temps != {float(temp)}:
+        raise MeasureError(f"{name} ran at {sorted(temps)} C, not at {temp:g} C")
+
+
+def loose_control(text):
+    """The deck without its reltol=1e-4, which exactly one .option line must set."""
+    text, count = TIGHT_OPTION.subn(r"\1\2", text)
+    if count != 1:
+        raise MeasureError(f"{count} .option lines set reltol=1e-4, expected one")
+    return text
 
 
 def calibrated_code(table, vdig):
@@ -98,21 +127,107 @@ def calibrated_code(table, vdig):
     return code, int(table["cal_fail"][-1] > half)
 
 
-def operating_figures(table, params):
-    """Settling and least gain of each whole operating slot, worst over the slots."""
+def calibration_figures(table, vdig):
+    """Found code, cal_fail, and each trial's code and verdict."""
+    code, cal_fail = calibrated_code(table, vdig)
+    t_done = crossings(table["time"], table["cal_done"], vdig / 2, True)[0]
+    primes, trials = calibration_slots(table, vdig / 2, t_done)
+    figures = [("code", code), ("cal_fail", cal_fail), ("priming_slots", len(primes)),
+               ("trials", len(trials))]
+    for index, (_, _, trial_code, verdict) in enumerate(trials, 1):
+        figures.append((f"trial{index}_code", trial_code))
+        figures.append((f"trial{index}_pass", verdict))
+    return code, cal_fail, figures
+
+
+def read_onstate(path):
+    """rf_out at the on-state operating point (Switch high, switches open)."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    match = re.fullmatch(r"\s*rf_on\s*=\s*(\S+)\s*", text)
+    try:
+        return float(match.group(1))
+    except (AttributeError, ValueError):
+        raise MeasureError(f"{path}: no rf_on value") from None
+
+
+def slot_figures(table, params, rf_on):
+    """Figures of the first whole slot of a run: settle, least gain, the guarded trise width,
+    the sw to sw_en delay, and the output's mean over the tone period at OFFSET_AT_NS against the
+    on-state operating point."""
     time = table["time"]
-    pairs = [(rise, fall) for rise, fall in slots(time, table["sw"], params["vdig"] / 2)
-             if rise + 500e-9 <= time[-1] + 10e-9]
-    if len(pairs) < RUN_SLOTS:
-        raise MeasureError(f"{len(pairs)} operating slots, {RUN_SLOTS} needed")
-    figures = []
-    settle = [settle_ns(time, table["rf_out"], rise, fall) for rise, fall in pairs[:RUN_SLOTS]]
-    gain = [least_gain_db(time, table["rf_out"], rise, params["emf"]) for rise, _ in pairs[:RUN_SLOTS]]
-    for index, value in enumerate(settle, 1):
-        figures.append((f"settle_slot{index}_ns", value))
-    figures.append(("settle_ns", max(settle)))
-    figures.append(("gain_db", min(gain)))
+    pairs = slots(time, table["sw"], params["vdig"] / 2)
+    if not pairs:
+        raise MeasureError("no whole slot in the operating run")
+    rise, fall = pairs[0]
+    output = table["rf_out"]
+    start = rise + OFFSET_AT_NS * 1e-9
+    _, means, _ = per_period(time, output, start, start + 1.001 / 2.44e9)
+    return {
+        "settle_ns": settle_ns(time, output, rise, fall),
+        "gain_db": least_gain_db(time, output, rise, params["emf"]),
+        "trise_ns": pulse_width_ns(time, table["trise"], rise, fall, params["vdd"] / 2),
+        "sw_en_delay_ns": edge_delay_ns(time, table["sw_en"], rise, params["vdig"] / 2),
+        "offset_mv": (means[0] - rf_on) * 1e3,
+    }
+
+
+def tagged(name, tag):
+    """settle_ns with tag idle is settle_idle_ns."""
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}_{tag}_{unit}"
+
+
+def run_slot(folder, header, netlist, given, code, temp, corner_temp, gain=True):
+    """One slot from the off-state operating point at code and temp (None keeps the corner's);
+    without gain the run keeps the default reltol and its gain is not returned."""
+    if not 0 <= code <= 15:
+        raise MeasureError(f"code {code} has no DAC setting")
+    text = compose(RUN_DECK, header, netlist, {"code": code}, temp, given)
+    simulate(folder, "run.sp", text if gain else loose_control(text),
+             corner_temp if temp is None else temp)
+    figures = slot_figures(read_table(folder / "run.txt"), read_params(folder / "params.txt"),
+                           read_onstate(folder / "onstate.txt"))
+    if not gain:
+        del figures["gain_db"]
     return figures
+
+
+def in_use(folder, header, netlist, temp_cal):
+    """Every figure of the in-use bench, as an ordered list of (name, value)."""
+    try:
+        given = subcircuits(pathlib.Path(netlist).read_text())
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error}") from None
+    temp_cross = other_end(temp_cal) if temp_cal in ENDS_C else None
+
+    cal = folder / "cal"
+    simulate(cal, "cal.sp", loose_control(compose(CAL_DECK, header, netlist, CAL_PARAMS, given=given)),
+             temp_cal)
+    cal_params = read_params(cal / "params.txt")
+    code, cal_fail, figures = calibration_figures(read_table(cal / "wake.txt"), cal_params["vdig"])
+
+    # SAME TEMPERATURE, AFTER A LONG IDLE
+    idle = run_slot(folder / "idle", header, netlist, given, code, None, temp_cal)
+    figures += [(tagged(name, "idle"), value) for name, value in idle.items()]
+
+    # OTHER END OF THE RANGE
+    if temp_cross is not None:
+        figures.append(("temp_cross", temp_cross))
+        cross = run_slot(folder / "cross", header, netlist, given, code, temp_cross, temp_cal)
+        figures += [(tagged(name, "cross"), value) for name, value in cross.items()]
+
+    # NEIGHBOUR CODES AT THE OPERATING TEMPERATURE
+    # the crossing's temperature where there is one, since the temperature law sets the margin
+    for tag, neighbour in (("lo", code - 1), ("hi", code + 1)):
+        slot = run_slot(folder / tag, header, netlist, given, neighbour, temp_cross, temp_cal,
+                        gain=False)
+        figures.append((f"code_{tag}", neighbour))
+        figures.append((f"trise_{tag}_ns", slot["trise_ns"]))
+        figures.append((f"settle_{tag}_ns", slot["settle_ns"]))
+    return [("temp_cal", temp_cal)] + figures
 
 
 def main():
@@ -125,25 +240,12 @@ def main():
         print(f"wake_cross: signoff's environment is incomplete ({error})", file=sys.stderr)
         return 1
     try:
-        try:
-            given = subcircuits(pathlib.Path(netlist).read_text())
-        except OSError as error:
-            raise MeasureError(f"cannot read {netlist}: {error}") from None
-        temp_run = other_end(temp_cal)
-        simulate(folder, "cal.sp", compose(CAL_DECK, header, netlist, {"slots": CAL_SLOTS}, given=given))
-        cal_params = read_params(folder / "params.txt")
-        code, cal_fail = calibrated_code(read_table(folder / "wake.txt"), cal_params["vdig"])
-        simulate(folder, "run.sp", compose(RUN_DECK, header, netlist, {"code": code}, temp_run, given))
-        figures = operating_figures(read_table(folder / "run.txt"), read_params(folder / "params.txt"))
+        figures = in_use(folder, header, netlist, temp_cal)
     except MeasureError as error:
         print(f"wake_cross: {error}", file=sys.stderr)
         return 1
-    print(f"temp_cal = {temp_cal:g}")
-    print(f"temp_run = {temp_run:g}")
-    print(f"code = {code}")
-    print(f"cal_fail = {cal_fail}")
     for name, value in figures:
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

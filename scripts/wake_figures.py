@@ -8,12 +8,13 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import logic_leakage  # noqa: E402
-from slot_measure import (MeasureError, average, crossings, least_gain_db,  # noqa: E402
-                          pulse_width_ns, read_table, settle_ns, slots)
+from slot_measure import (MeasureError, average, crossings, edge_delay_ns,  # noqa: E402
+                          least_gain_db, pulse_width_ns, read_table, settle_ns, slots)
 
 COLUMNS = ["rf_out", "sw", "sw_en", "cal_done", "cal_fail", "code0", "code1", "code2", "code3",
            "trise", "vb1", "i_vdd", "i_vdig", "strobe", "pass_buf", "gclk"]
 OPERATING_SLOTS = 4
+TONE_SLOTS = 2               # operating slots with the tone, which the settle and gain figures read
 SLOT_NS = 500.0
 STROBE_NS = 15.0
 MID_CODE = 8
@@ -123,10 +124,17 @@ def wake_figures(table, params):
     strobe = operating[0][0] + STROBE_NS * 1e-9
     figures.append(("vb1_ts_v", float(np.interp(strobe, time, table["vb1"]))))
 
+    # SWITCH PATH
+    delays = [edge_delay_ns(time, table["sw_en"], rise, half_dig) for rise, _ in operating]
+    for index, value in enumerate(delays, 1):
+        figures.append((f"sw_en_delay_slot{index}_ns", value))
+    figures.append(("sw_en_delay_ns", max(delays)))
+
     # SETTLING AND GAIN
     output = table["rf_out"]
-    settle = [settle_ns(time, output, rise, fall) for rise, fall in operating]
-    gain = [least_gain_db(time, output, rise, params["emf"]) for rise, _ in operating]
+    toned = operating[:TONE_SLOTS]
+    settle = [settle_ns(time, output, rise, fall) for rise, fall in toned]
+    gain = [least_gain_db(time, output, rise, params["emf"]) for rise, _ in toned]
     for index, (value, slot_gain) in enumerate(zip(settle, gain), 1):
         figures.append((f"settle_slot{index}_ns", value))
         figures.append((f"gain_slot{index}_db", slot_gain))

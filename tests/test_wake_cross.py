@@ -1,4 +1,6 @@
 import os
+import pathlib
+import re
 import sys
 
 import numpy as np
@@ -110,35 +112,133 @@ def test_calibrated_code_needs_cal_done():
         wc.calibrated_code(calibration_table([1, 0, 0, 0], done=False), VDIG)
 
 
-# OPERATING SLOTS
-def operating_table(offsets, amps=(0.02, 0.02, 0.02, 0.02)):
-    """Four slots; slot k's mean starts offsets[k] high and decays with 5 ns, its tone is amps[k]."""
-    time = np.arange(0, 2.05e-6, STEP)
-    sw = np.zeros_like(time)
-    out = np.full_like(time, 0.8)
-    for index, (offset, amp) in enumerate(zip(offsets, amps)):
-        rise = 25e-9 + index * 500e-9
-        on = (time >= rise) & (time < rise + 150e-9)
-        sw[on] = VDIG
-        local = time[on] - rise
-        out[on] += offset * np.exp(-local / 5e-9) + amp * np.sin(2 * np.pi * F * time[on])
-    return {"time": time, "sw": sw, "rf_out": out}
-
-
-def test_operating_figures_take_the_worst_slot_in_either_order():
-    params = {"vdig": VDIG, "emf": 0.02}
-    expected = 5 * np.log(0.2 / sm.MEAN_TOL_V)
-    cases = (([0.02, 0.2, 0.05, 0.03], [0.02, 0.03, 0.01, 0.02]),
-             ([0.03, 0.05, 0.02, 0.2], [0.01, 0.02, 0.03, 0.02]))
-    for offsets, amps in cases:
-        figures = dict(wc.operating_figures(operating_table(offsets, amps), params))
-        assert figures["settle_ns"] == pytest.approx(expected, abs=0.5)
-        assert figures["gain_db"] == pytest.approx(0.0, abs=0.1)
-
-
-def test_operating_figures_need_four_slots():
-    table = operating_table([0.02, 0.02, 0.02, 0.02])
-    cut = table["time"] < 1.5e-6
-    short = {name: values[cut] for name, values in table.items()}
+# ON-STATE POINT
+def test_read_onstate(tmp_path):
+    path = tmp_path / "onstate.txt"
+    path.write_text("rf_on = 0.369983\n")
+    assert wc.read_onstate(path) == pytest.approx(0.369983)
+    for text in ("rf_on = \n", "vb1 = 0.8\n", "rf_on = 0.37 0.38\n"):
+        path.write_text(text)
+        with pytest.raises(sm.MeasureError):
+            wc.read_onstate(path)
     with pytest.raises(sm.MeasureError):
-        wc.operating_figures(short, {"vdig": VDIG, "emf": 0.02})
+        wc.read_onstate(tmp_path / "absent.txt")
+
+
+def test_temperature_of_every_analysis():
+    log = "Doing analysis at TEMP = 105.000000 and TNOM = 27\nDoing analysis at TEMP = 105.0 and\n"
+    wc.check_temperature(log, "run.sp", 105.0)
+    with pytest.raises(sm.MeasureError):
+        wc.check_temperature(log, "run.sp", -40.0)
+    with pytest.raises(sm.MeasureError):
+        wc.check_temperature(log + "Doing analysis at TEMP = -40.000000\n", "run.sp", 105.0)
+    with pytest.raises(sm.MeasureError):
+        wc.check_temperature("no analysis\n", "run.sp", 105.0)
+
+
+def test_tagged_names():
+    assert wc.tagged("settle_ns", "idle") == "settle_idle_ns"
+    assert wc.tagged("sw_en_delay_ns", "cross") == "sw_en_delay_cross_ns"
+    assert wc.tagged("offset_mv", "idle") == "offset_idle_mv"
+
+
+# ONE OPERATING SLOT
+def slot_table(offset=0.1, tau=5e-9, amp=0.02, width=6e-9, delay=1.3e-9, final=0.8):
+    """One slot from 25 ns: the mean starts offset above final and decays with tau, the tone is
+    amp, trise is width long and sw_en follows sw by delay."""
+    time = np.arange(0, 180e-9, STEP)
+    rise = 25e-9
+    on = (time >= rise) & (time < rise + 150e-9)
+    local = np.maximum(time - rise, 0)
+    out = np.where(on, final + offset * np.exp(-local / tau) + amp * np.sin(2 * np.pi * F * time), 0.0)
+    return {"time": time, "sw": np.where(on, VDIG, 0.0),
+            "sw_en": np.where((time >= rise + delay) & (time < rise + 150e-9 + delay), VDIG, 0.0),
+            "trise": np.where((time >= rise + delay) & (time < rise + delay + width), VDIG, 0.0),
+            "rf_out": out}
+
+
+@pytest.mark.parametrize("offset", [0.1, -0.1])
+def test_slot_figures_known_answers(offset):
+    params = {"vdd": VDIG, "vdig": VDIG, "emf": 0.02}
+    figures = wc.slot_figures(slot_table(offset=offset, tau=5e-9), params, rf_on=0.79)
+    assert figures["settle_ns"] == pytest.approx(5 * np.log(0.1 / sm.MEAN_TOL_V), abs=0.5)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(2), abs=0.05)
+    assert figures["trise_ns"] == pytest.approx(6.0, abs=0.05)
+    assert figures["sw_en_delay_ns"] == pytest.approx(1.3, abs=0.02)
+    # the mean over the period at 20 ns, against the on-state point 10 mV below the final value
+    expected = offset * np.exp(-20 / 5) * 1e3 + 10.0
+    assert figures["offset_mv"] == pytest.approx(expected, abs=0.3)
+
+
+def test_slot_figures_need_a_whole_slot():
+    table = slot_table()
+    cut = table["time"] < 100e-9
+    with pytest.raises(sm.MeasureError):
+        wc.slot_figures({name: values[cut] for name, values in table.items()},
+                        {"vdd": VDIG, "vdig": VDIG, "emf": 0.02}, 0.8)
+
+
+# THE RUNS OF THE BENCH
+@pytest.fixture
+def recorded_runs(tmp_path, monkeypatch):
+    runs = []
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core a b\n.ends core\n")
+
+    def simulate(folder, name, text, temp=None):
+        code = re.search(r"^\.param code=(\S+)$", text, re.MULTILINE)
+        deck_temp = re.search(r"^\.temp (\S+)$", text, re.MULTILINE)
+        tight = bool(re.search(r"^\.option .*reltol=1e-4", text, re.MULTILINE))
+        runs.append((pathlib.Path(folder).name, code and int(code.group(1)),
+                     deck_temp and float(deck_temp.group(1)), temp, tight))
+
+    monkeypatch.setattr(wc, "simulate", simulate)
+    monkeypatch.setattr(wc, "read_table", lambda path: {})
+    monkeypatch.setattr(wc, "read_params", lambda path: {"vdig": VDIG})
+    monkeypatch.setattr(wc, "read_onstate", lambda path: 0.37)
+    monkeypatch.setattr(wc, "calibration_figures", lambda table, vdig: (9, 0, [("code", 9)]))
+    monkeypatch.setattr(wc, "slot_figures", lambda table, params, rf_on: {
+        "settle_ns": 12.0, "gain_db": 13.0, "trise_ns": 5.0, "sw_en_delay_ns": 1.3,
+        "offset_mv": -2.0})
+    return tmp_path, netlist, runs
+
+
+def test_runs_at_an_end_corner(recorded_runs):
+    folder, netlist, runs = recorded_runs
+    figures = dict(wc.in_use(folder, "h", netlist, 105.0))
+    assert runs == [("cal", None, None, 105.0, False), ("idle", 9, None, 105.0, True),
+                    ("cross", 9, -40.0, -40.0, True), ("lo", 8, -40.0, -40.0, False),
+                    ("hi", 10, -40.0, -40.0, False)]
+    for name in ("settle_idle_ns", "gain_idle_db", "offset_idle_mv", "trise_idle_ns",
+                 "settle_cross_ns", "gain_cross_db", "offset_cross_mv", "trise_cross_ns",
+                 "sw_en_delay_cross_ns", "trise_lo_ns", "settle_lo_ns", "trise_hi_ns",
+                 "settle_hi_ns"):
+        assert name in figures
+    assert (figures["code_lo"], figures["code_hi"], figures["temp_cross"]) == (8, 10, -40.0)
+
+
+def test_runs_at_tt(recorded_runs):
+    folder, netlist, runs = recorded_runs
+    figures = dict(wc.in_use(folder, "h", netlist, 27.0))
+    assert runs == [("cal", None, None, 27.0, False), ("idle", 9, None, 27.0, True),
+                    ("lo", 8, None, 27.0, False), ("hi", 10, None, 27.0, False)]
+    assert "settle_cross_ns" not in figures and "temp_cross" not in figures
+    assert "gain_lo_db" not in figures and "gain_idle_db" in figures
+
+
+def test_calibration_run_has_no_tone_after_its_decisions():
+    assert wc.CAL_PARAMS == {"slots": 6, "op_tone": 0, "tone_mid": 0, "stop_at_done": 1}
+    text = wc.CAL_DECK.read_text()
+    for name in wc.CAL_PARAMS:
+        assert re.search(rf"^\.param {name}=", text, re.MULTILINE), name
+
+
+def test_loose_control():
+    text = "t\n.option num_threads=1\n.option trtol=1 reltol=1e-4 klu\n.end\n"
+    assert ".option trtol=1 klu\n" in wc.loose_control(text)
+    with pytest.raises(sm.MeasureError):
+        wc.loose_control(text.replace(" reltol=1e-4", ""))
+    with pytest.raises(sm.MeasureError):
+        wc.loose_control(text + ".option reltol=1e-4\n")
+    for deck in (wc.CAL_DECK, wc.RUN_DECK):
+        assert not re.search(r"^\.option.*reltol", wc.loose_control(deck.read_text()), re.MULTILINE)

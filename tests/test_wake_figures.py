@@ -84,9 +84,10 @@ SLOT_LAG = 1.3e-9     # sw_en after the logic's clock edge
 
 
 def wake_table(settles, gains, standby_ua=(2.0,) * 4, tail_ma=0.0, tail_ns=20.0,
-               trial_codes=(8, 4)):
+               trial_codes=(8, 4), delays_ns=(1.2,) * 4):
     """A whole wake record: a priming slot, two trials (the first passes, the second fails),
-    cal_done, then operating slots with given settle and gain.
+    cal_done, then four operating slots, sw_en following sw by delays_ns. The first two have
+    the tone with the given settle and gain; the last two have none, as in the bench.
 
     After each operating slot the supply current falls to that slot's standby level plus a tail
     that decays from tail_ma.
@@ -98,12 +99,13 @@ def wake_table(settles, gains, standby_ua=(2.0,) * 4, tail_ma=0.0, tail_ns=20.0,
     sw = np.zeros_like(t)
     out = np.zeros_like(t)
     trise = np.zeros_like(t)
-    for rise, tau, gain in zip(rises, settles, gains):
+    sw_en = np.zeros_like(t)
+    for index, (rise, delay) in enumerate(zip(rises, delays_ns)):
         sw[(t >= rise) & (t < rise + 150e-9)] = vdig
-        out += slot_output(t, rise, rise + 150e-9, offset0=0.1, tau_mean=tau,
-                           amp=EMF / 2 * 10 ** (gain / 20))
+        sw_en[(t >= rise + delay * 1e-9) & (t < rise + 150e-9 + delay * 1e-9)] = vdig
+        amp = EMF / 2 * 10 ** (gains[index] / 20) if index < 2 else 0.0
+        out += slot_output(t, rise, rise + 150e-9, offset0=0.1, tau_mean=settles[index], amp=amp)
         trise[(t >= rise) & (t < rise + 6e-9)] = vdig
-    sw_en = sw.copy()
     strobe = np.zeros_like(t)
     pass_buf = np.zeros_like(t)
     code = np.zeros_like(t, dtype=int)
@@ -141,12 +143,13 @@ def wake_table(settles, gains, standby_ua=(2.0,) * 4, tail_ma=0.0, tail_ns=20.0,
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_slot_in_both_orders(order):
-    settles = [3e-9, 9e-9, 4e-9, 5e-9][::order]
-    gains = [12.0, 13.0, 11.0, 12.5][::order]
+    settles = [3e-9, 9e-9][::order] + [4e-9, 5e-9]
+    gains = [13.0, 11.0][::order] + [12.0, 12.5]
     table, params = wake_table(settles, gains)
     figures = dict(wf.wake_figures(table, params))
     assert figures["settle_ns"] == pytest.approx(9 * np.log(0.1 / 0.015), abs=0.5)
     assert figures["gain_db"] == pytest.approx(11.0, abs=0.1)
+    assert "settle_slot3_ns" not in figures
     assert figures["code"] == 5
     on_share = 150 / 500
     power = 1.8 * (5e-3 * on_share + 2e-6 * (1 - on_share)) + 1.8 * 1e-6
@@ -167,6 +170,24 @@ def test_priming_slot_and_trial_verdicts():
     assert figures["trise_slot1_ns"] == pytest.approx(6.0, abs=0.05)
     # from the first trial, not from the priming slot (30 ns)
     assert figures["settle_mid_ns"] == pytest.approx(8 * np.log(0.1 / 0.015), abs=0.5)
+
+
+@pytest.mark.parametrize("delays", [(1.1, 1.3, 2.4, 1.2), (2.4, 1.2, 1.1, 1.3)])
+def test_switch_delay_every_slot_and_worst(delays):
+    table, params = wake_table([3e-9] * 4, [12.0] * 4, delays_ns=delays)
+    figures = dict(wf.wake_figures(table, params))
+    for index, delay in enumerate(delays, 1):
+        assert figures[f"sw_en_delay_slot{index}_ns"] == pytest.approx(delay, abs=0.02)
+    assert figures["sw_en_delay_ns"] == pytest.approx(2.4, abs=0.02)
+
+
+def test_switch_delay_edge_and_absence():
+    t = np.arange(0, 100e-9, 10e-12)
+    sw_en = np.where((t > 21.3e-9) & (t < 60e-9), 1.8, 0.0)
+    # the rising edge counts, not the falling one
+    assert sm.edge_delay_ns(t, sw_en, 20e-9, 0.9) == pytest.approx(1.3, abs=0.02)
+    with pytest.raises(sm.MeasureError):
+        sm.edge_delay_ns(t, sw_en, 30e-9, 0.9)
 
 
 def test_first_trial_off_code_8_fails():

@@ -293,6 +293,56 @@ routed block of the stock OpenROAD flow.
 - **Planted fault sar_applies_failing_code.** With the patch, the logic bench applies code 8
   where code 9 is needed and code 14 where 15 is needed: failures = 2 (x_outputs = 0).
 
+## In use
+
+These notes come from the in-use bench (`wake_cross`) and the time-step and Switch-path repairs,
+always on the extracted core. The decks' own control is recorded in `doc/convergence.md`.
+
+- **wake_run read the tone's gain 1.3 dB low, and the wake bench 0.26 dB low.** ngspice reduces
+  trtol to 1 only in decks with XSPICE devices, so wake_run ran at trtol 7 (tt, one slot at
+  code 8: 12.81 dB), and trtol 1 with the default reltol still gave 13.83 dB where a ten times
+  tighter control converges at 14.08 to 14.09 dB. Fix: `.option trtol=1 reltol=1e-4 klu` in
+  both decks. The wake bench's least gain rises by about 0.2 dB (tt 13.88 to 14.08 dB, ss_hot
+  13.04 to 13.27 dB), and wake_run at tt now reads 14.04 dB against the wake bench's 14.08 dB.
+  The settle figures did not move.
+- **wake_run's Switch path was 1.1 ns short.** wake_run drove sw_en from sw through one kit
+  buffer (0.22 ns at ss_cold), while the wake bench went through the bridges and d_cosim's
+  default delay (1.30 ns). The routed logic, from the stock flow at its slow corner
+  (ss_n40C_1v60, 5% derate), takes 1.131 ns from the sw pin to the sw_en pin on its rising edge:
+  0.360 ns in an input buffer, 0.263 ns in the mux2 and 0.508 ns in an output buffer (the flow
+  puts sky130_fd_sc_hd__clkdlybuf4s15_1 on every port). The falling edge takes 1.521 ns and
+  counts in no figure. Fix: d_cosim carries 1.031 ns (the routed delay less the bridges' 50 ps
+  and half of the output bridge's 100 ps edge) and wake_run a copy of sw delayed by 1.131 ns with
+  the output bridge's edges. Both benches print sw to sw_en at the analog pin: 1.273 ns at tt,
+  1.326 ns at ss_cold, 1.312 ns at ss_hot and 1.252 ns at ff_cold, where the wake bench read
+  1.248 ns at tt before.
+- **The first slot after a long idle needs more width one code below the found one.** At the
+  found code the idle slot settles as later slots do (tt code 8: 11.89 ns; ss_cold code 12:
+  19.26 ns), but at tt code 7 the slot from the off-state operating point settles in 31.97 ns and
+  the slot after it in 11.48 ns, and at ss_cold code 11 in 30.33 ns against 17.21 ns. The output
+  mean at 20 ns sits 16.0 mV below its 130 to 150 ns value in the idle slot and 7.8 mV below in
+  the later one (ss_cold, code 11). Comparing every node at the off-state point with the state
+  350 ns after a slot shows the LNA drain (with the RL top and the follower's header node)
+  floating while the header is off: it sits at 1.16 V after a long idle and at 0.27 V after a
+  normal off time, since M1 pulls it down as the slot ends and only header leakage lifts it. The
+  bias block's header-side nodes (vddb, p1, p2, ps) also differ, by 0.3 to 0.6 V. Holding the
+  drain group at its post-slot values at the start (.ic) brings the idle slot to 17.21 ns and
+  the mean at 20 ns to 9.8 mV low; the bias group alone gives 14.4 mV low. A 0.5/0.15 um NMOS from
+  the drain to vss, gated by en_b, in a scratch copy of afe.sp made both slots settle alike
+  (17.21 ns at ss_cold code 11, 11.48 ns at tt code 7). Fix needed, not built: an off-state clamp
+  on the LNA drain (afe or core), so that every slot starts from the same drain whatever the idle
+  time; its junction and overlap capacitance on the drain is about 1 fF.
+- **The wake bench took 494 s of CPU at tt, and 696 s with the priming slot under a heavier load.** Fix: the tone only where a figure reads it
+  (the trials and the priming slot to the comparator's decision, the code-8 trial whole, the
+  first two operating slots), KLU, and a 2 ns step cap in the off times. The converged control
+  costs 2.3 times the points in a window with the tone, so a run still takes 400 to 413 s of
+  CPU at the four corners run (88631 points at tt, against 81390 for the D16 deck at the old
+  control), over the 4-minute aim. The in-use bench takes 166 to 226 s a corner.
+- **The priming slot's tone shows in the next slot.** A trial run without the tone in the
+  priming slot moved the code-8 trial's mean by 0.5 mV and settle_mid from 38.1 to 40.6 ns at
+  tt, since the drain keeps the previous slot's state (the note above). The priming slot keeps a
+  trial's tone.
+
 ## Open
 
 - **Calibration at 105 C used at -40 C (wake_cross).** With the DAC's own temperature-flat
