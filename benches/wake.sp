@@ -18,8 +18,8 @@ komgatelna wake: whole circuit, calibration through d_cosim, four operating slot
 .param tone_mid=1
 .param op_tone=1
 * sw to sw_en of the routed logic: the rising path of the stock flow at its slow corner
-* (ss_n40C_1v60, 5% derate), pin to pin
-.param logic_sw_delay=1.131n
+* (ss_n40C_1v60, 5% derate), pin to pin, as the flow bench prints it (sw_path_rise_ns)
+.param logic_sw_delay=0.695n
 * 1 ends the run about 7 ns after cal_done, for a calibration alone
 .param stop_at_done=0
 * The priming slot starts on the clock edge after reset, and every later slot on its 500 ns grid:

@@ -19,7 +19,7 @@ komgatelna wake_run: whole circuit at a fixed code with the guard on, from the o
 .param bit2={vdig * (floor(code/4) - 2*floor(code/8))}
 .param bit3={vdig * floor(code/8)}
 * sw to sw_en of the routed logic, as in the wake bench
-.param logic_sw_delay=1.131n
+.param logic_sw_delay=0.695n
 .csparam tend={tend}
 .csparam vdd_run={vdd}
 .csparam vdig_run={vdig}

@@ -18,6 +18,11 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 
+# PORT BUFFERS
+# The flow picks sky130_fd_sc_hd__clkdlybuf4s15_1, a delay cell, for its port buffers when left to
+# itself, which put 0.87 ns of the 1.13 ns sw to sw_en path into the wake-up time.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
 # FLOORPLAN
 # Fixed rather than from utilisation, so the core holds two met4 and two met5 power straps.
 export DIE_AREA = 0 0 80 80

@@ -37,3 +37,13 @@ foreach net [[ord::get_db_block] getNets] {
 }
 puts "routed_nets $routed"
 puts "unrouted_nets $unrouted"
+
+# SWITCH PATH
+# sw to sw_en is the only path whose delay counts in an analog figure (the wake-up time from sw).
+# With no input delay its arrival at the sw_en pin is the path's own delay, so this comes last.
+set_input_delay -clock clk 0 [get_ports sw]
+foreach edge {rise fall} {
+  set path [lindex [find_timing_paths -corner slow -${edge}_from [get_ports sw] \
+    -to [get_ports sw_en] -path_delay max] 0]
+  puts "sw_path_$edge slow [$path data_arrival_time]"
+}

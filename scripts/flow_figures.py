@@ -10,7 +10,8 @@ DESIGN = pathlib.Path("sky130hd") / "cal_sar" / "base"
 CORNERS = ("slow", "fast")
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)")
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE | re.IGNORECASE)
-REPORT_LINE = re.compile(r"^(setup_slack|hold_slack|antenna_nets|unrouted_nets|routed_nets)"
+REPORT_LINE = re.compile(r"^(setup_slack|hold_slack|sw_path_rise|sw_path_fall|antenna_nets|"
+                         r"unrouted_nets|routed_nets)"
                          r"(?:\s+(slow|fast))?\s+(\S+)\s*$", re.MULTILINE)
 NO_PATH = 1e6
 
@@ -82,6 +83,12 @@ def figures(work):
         "setup_slack_ns": worst_slack(slacks, "setup_slack"),
         "hold_slack_ns": worst_slack(slacks, "hold_slack"),
     }
+    # the path's own delay at the slow corner, in seconds as OpenSTA gives it
+    for edge in ("rise", "fall"):
+        delay = slacks.get((f"sw_path_{edge}", "slow"))
+        if delay is None or not 0 < delay < 1e-8:
+            raise FlowError(f"report.log has no sw to sw_en {edge} delay at the slow corner")
+        values[f"sw_path_{edge}_ns"] = delay * 1e9
     for corner in CORNERS:
         values[f"setup_slack_{corner}_ns"] = slacks[("setup_slack", corner)]
         values[f"hold_slack_{corner}_ns"] = slacks[("hold_slack", corner)]

@@ -21,6 +21,8 @@ setup_slack slow 0.8911
 hold_slack slow 0.4001
 setup_slack fast 2.2783
 hold_slack fast 0.2026
+sw_path_rise slow 6.948935316053451e-10
+sw_path_fall slow 1.22212528985699e-9
 [INFO ANT-0002] Found 0 net violations.
 antenna_nets 0
 routed_nets 159
@@ -58,6 +60,8 @@ def test_clean_block(tmp_path):
     assert values["violations"] == 0
     assert values["setup_slack_ns"] == pytest.approx(0.8911)
     assert values["hold_slack_ns"] == pytest.approx(0.2026)
+    assert values["sw_path_rise_ns"] == pytest.approx(0.6949, abs=1e-4)
+    assert values["sw_path_fall_ns"] == pytest.approx(1.2221, abs=1e-4)
 
 
 def test_violations_add_up(tmp_path):
@@ -85,6 +89,8 @@ def test_negative_slack_is_printed(tmp_path):
     dict(report=REPORT.replace("hold_slack slow 0.4001", "hold_slack slow INF")),
     dict(report=REPORT.replace("antenna_nets 0\n", "")),
     dict(report=REPORT.replace("routed_nets 159", "routed_nets 0")),
+    dict(report=REPORT.replace("sw_path_rise slow 6.948935316053451e-10\n", "")),
+    dict(report=REPORT.replace("6.948935316053451e-10", "0.6949")),
 ])
 def test_missing_figure_prints_nothing(tmp_path, change):
     status, out, err = run(work_folder(tmp_path, **change))

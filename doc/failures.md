@@ -301,6 +301,13 @@ routed block of the stock OpenROAD flow.
 - **Planted fault sar_applies_failing_code.** With the patch, the logic bench applies code 8
   where code 9 is needed and code 14 where 15 is needed: failures = 2 (x_outputs = 0).
 
+- **The flow's port buffers were delay cells.** Left to itself, buffer_ports chose
+  sky130_fd_sc_hd__clkdlybuf4s15_1 for all 14 ports, so 0.87 ns of the 1.13 ns rising path from sw
+  to sw_en (slow corner, 5% derate) was port buffering, and that path counts in every wake-up
+  time. Fix: `BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2`. The path is now 0.695 ns
+  rising and 1.222 ns falling, setup slack 1.165 ns and hold slack 0.200 ns, with 0 violations.
+  The flow bench prints the path (sw_path_rise_ns), and the wake and wake_run decks carry it.
+
 ## Build and CI
 
 - **make wake stopped on a fresh clone.** signoff sim reported "layout of core: there is no file
