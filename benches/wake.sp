@@ -2,9 +2,10 @@ komgatelna wake: whole circuit, calibration through d_cosim, four operating slot
 .include $ROOT/cells/core.sp
 .include $ROOT/cells/afe.sp
 .option num_threads=1
-* trtol=1 is what ngspice sets for XSPICE devices anyway; reltol=1e-4 reads the least gain within
-* 0.05 dB of a ten times tighter control, where the default read it 0.26 dB low (doc/convergence.md)
-.option trtol=1 reltol=1e-4 klu
+* trtol=1 is what ngspice sets for XSPICE devices anyway; reltol=1e-4, set in the control
+* section, reads the least gain within 0.05 dB of a ten times tighter control, where the default
+* read it 0.26 dB low (doc/convergence.md)
+.option trtol=1 klu
 
 * a tone of -40 dBm available from 50 ohm; emf_cal is the level while calibration runs
 .param emf=6.32m
@@ -34,6 +35,7 @@ komgatelna wake: whole circuit, calibration through d_cosim, four operating slot
 .csparam emf_cal_run={emf_cal}
 .csparam stop_done={stop_at_done}
 .csparam vhalf_dig={vdig/2}
+.csparam mismatch_run={MC_MM_SWITCH}
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -114,6 +116,14 @@ save v(rf_out) v(sw) v(sw_en) v(cal_done) v(cal_fail) v(code0) v(code1) v(code2)
 + v(xafe.trise) v(xafe.vb1) i(vvdd) i(vvdig) v(strobe) v(pass_buf) v(gclk) v(cal_done_late)
 if $&stop_done > 0.5
   stop when v(cal_done_late) > $&vhalf_dig
+end
+* A mismatch sample is judged on settle_ns alone, which reads the same at the default reltol as
+* at 1e-4 and 1e-5, and so do the codes and verdicts (doc/convergence.md). The samples run at the
+* default, in about half the time; the corners need 1e-4 for the least gain.
+if $&mismatch_run > 0.5
+  option reltol=1e-3
+else
+  option reltol=1e-4
 end
 * The step is left to the truncation error, so it is fine only while the tone is on and at the
 * clock edges.

@@ -74,3 +74,21 @@ calibration run once cal_done is high and runs each operating slot alone (180 ns
 | Points: calibration, idle, cross, code - 1, code + 1 | 38555, 14695, 14761, 14761, 14762 | 15040, 14695, 14761, 6439, 6429 |
 | CPU (s) | 403.7 | 226.0 (278.1 under heavier load) |
 | Figures | | identical to six digits, but trise of codes 11 and 13 (8.5837 against 8.5841 ns, 14.248 against 14.251 ns) |
+
+## Mismatch samples
+
+In the mismatch run only settle_ns is judged (the settle_mismatch row), and the settle figure,
+the codes and the comparator's verdicts read the same at every control above. The wake deck
+therefore runs its mismatch samples (the kit's MC_MM_SWITCH set) at the default reltol of 1e-3,
+and its corners at 1e-4. Two samples at tt, commit 391be78 against the deck with the switch, both
+with the routed Switch delay of 0.695 ns:
+
+| Sample | Control | Points | code, verdicts | settle_ns | settle_mid_ns | gain_db (not judged) |
+|---|---|---|---|---|---|---|
+| 1 | reltol 1e-4 | 88143 | 9; 8 fail, 12, 10, 9 pass | 11.475 | 72.13 | 13.954 |
+| 1 | reltol 1e-3 | 42286 | the same | 11.475 | 72.13 | 13.741 |
+| 2 | reltol 1e-4 | 88864 | 7; 8 pass, 4, 6 fail, 7 pass | 10.656 | 9.02 | 14.447 |
+| 2 | reltol 1e-3 | 42899 | the same | 10.656 | 9.02 | 14.224 |
+
+The three runs (the corner and two samples) took 852 s of CPU with the switch and 1364 s without
+it, so a sample costs about 200 s in place of 455 s.
