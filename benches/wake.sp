@@ -21,6 +21,9 @@ komgatelna wake: whole circuit, calibration through d_cosim, four operating slot
 * sw to sw_en of the routed logic: the rising path of the stock flow at its slow corner
 * (ss_n40C_1v60, 5% derate), pin to pin, as the flow bench prints it (sw_path_rise_ns)
 .param logic_sw_delay=0.695n
+* 1 runs the default reltol, which reads no gain to 0.1 dB (see the control section); a mismatch
+* sample does, and so does the in-use bench's calibration run
+.param loose_control={MC_MM_SWITCH}
 * 1 ends the run about 7 ns after cal_done, for a calibration alone
 .param stop_at_done=0
 * The priming slot starts on the clock edge after reset, and every later slot on its 500 ns grid:
@@ -35,7 +38,7 @@ komgatelna wake: whole circuit, calibration through d_cosim, four operating slot
 .csparam emf_cal_run={emf_cal}
 .csparam stop_done={stop_at_done}
 .csparam vhalf_dig={vdig/2}
-.csparam mismatch_run={MC_MM_SWITCH}
+.csparam loose_run={loose_control}
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -120,7 +123,7 @@ end
 * A mismatch sample is judged on settle_ns alone, which reads the same at the default reltol as
 * at 1e-4 and 1e-5, and so do the codes and verdicts (doc/convergence.md). The samples run at the
 * default, in about half the time; the corners need 1e-4 for the least gain.
-if $&mismatch_run > 0.5
+if $&loose_run > 0.5
   option reltol=1e-3
 else
   option reltol=1e-4

@@ -20,7 +20,7 @@ ENDS_C = (-40.0, 105.0)
 # the priming slot, four trials, a fifth for code 0, and cal_done inside the last; no figure
 # reads the tone after a trial's decision, so the calibration run carries no more of it, and it
 # stops once cal_done is high
-CAL_PARAMS = {"slots": 6, "op_tone": 0, "tone_mid": 0, "stop_at_done": 1}
+CAL_PARAMS = {"slots": 6, "op_tone": 0, "tone_mid": 0, "stop_at_done": 1, "loose_control": 1}
 # Runs that read no gain keep ngspice's default reltol: the codes and the settle figures did not
 # move with a ten times tighter control (doc/convergence.md), and it halves their time steps.
 TIGHT_OPTION = re.compile(r"^(\.option\b.*?)\s+reltol=1e-4(.*)$", re.MULTILINE)
@@ -110,7 +110,8 @@ def check_temperature(log, name, temp):
 
 
 def loose_control(text):
-    """The deck without its reltol=1e-4, which exactly one .option line must set."""
+    """wake_run without its reltol=1e-4, which exactly one .option line must set (the wake deck
+    takes its loose_control parameter instead)."""
     text, count = TIGHT_OPTION.subn(r"\1\2", text)
     if count != 1:
         raise MeasureError(f"{count} .option lines set reltol=1e-4, expected one")
@@ -204,8 +205,7 @@ def in_use(folder, header, netlist, temp_cal):
     temp_cross = other_end(temp_cal) if temp_cal in ENDS_C else None
 
     cal = folder / "cal"
-    simulate(cal, "cal.sp", loose_control(compose(CAL_DECK, header, netlist, CAL_PARAMS, given=given)),
-             temp_cal)
+    simulate(cal, "cal.sp", compose(CAL_DECK, header, netlist, CAL_PARAMS, given=given), temp_cal)
     cal_params = read_params(cal / "params.txt")
     code, cal_fail, figures = calibration_figures(read_table(cal / "wake.txt"), cal_params["vdig"])
 

@@ -227,7 +227,8 @@ def test_runs_at_tt(recorded_runs):
 
 
 def test_calibration_run_has_no_tone_after_its_decisions():
-    assert wc.CAL_PARAMS == {"slots": 6, "op_tone": 0, "tone_mid": 0, "stop_at_done": 1}
+    assert wc.CAL_PARAMS == {"slots": 6, "op_tone": 0, "tone_mid": 0, "stop_at_done": 1,
+                             "loose_control": 1}
     text = wc.CAL_DECK.read_text()
     for name in wc.CAL_PARAMS:
         assert re.search(rf"^\.param {name}=", text, re.MULTILINE), name
@@ -240,5 +241,14 @@ def test_loose_control():
         wc.loose_control(text.replace(" reltol=1e-4", ""))
     with pytest.raises(sm.MeasureError):
         wc.loose_control(text + ".option reltol=1e-4\n")
-    for deck in (wc.CAL_DECK, wc.RUN_DECK):
-        assert not re.search(r"^\.option.*reltol", wc.loose_control(deck.read_text()), re.MULTILINE)
+    assert not re.search(r"^\.option.*reltol", wc.loose_control(wc.RUN_DECK.read_text()),
+                         re.MULTILINE)
+
+
+def test_wake_deck_sets_its_control_from_loose_control():
+    text = wc.CAL_DECK.read_text()
+    assert not re.search(r"^\.option.*reltol", text, re.MULTILINE)
+    control = text[text.index(".control"):]
+    branch = re.search(r"if \$&loose_run > 0\.5\s+option reltol=1e-3\s+else\s+option reltol=1e-4\s+end",
+                       control)
+    assert branch and control.index("option reltol") < control.index("\ntran ")
