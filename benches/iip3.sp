@@ -38,6 +38,7 @@ rmix rf_out 0 5k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* a 5 ps cap moves iip3_dbm by under 0.05 dB from this 10 ps one (doc/convergence.md)
 option reltol=1e-5 method=gear
 
 * three available powers a tone in the small-signal region; the figure is the lowest intercept of
@@ -46,7 +47,7 @@ foreach pin -40 -35 -30
   let amp_now = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
   alterparam amp = $&amp_now
   reset
-  tran 5p 200n 140n 5p
+  tran 10p 200n 140n 10p
   linearize v(rf_out)
   wrdata tone_{$pin}dBm.dat v(rf_out)
   destroy all

@@ -92,3 +92,18 @@ with the routed Switch delay of 0.695 ns:
 
 The three runs (the corner and two samples) took 852 s of CPU with the switch and 1364 s without
 it, so a sample costs about 200 s in place of 455 s.
+
+## Two-tone bench
+
+The iip3 deck runs three powers for 200 ns each with reltol 1e-5, gear, and a fixed step cap,
+and reads the last 50 ns. A 10 ps cap in place of 5 ps (extracted core, KLU):
+
+| Corner | Cap | iip3_dbm | iip3 of the other sideband | gv_tone_db | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 5 ps | -4.406 | -3.875 | 14.247 | 299 |
+| tt | 10 ps | -4.453 | | 14.222 | 192 |
+| ff_cold | 5 ps | -9.264 | -9.059 | 15.73 | 231 |
+| ff_cold | 10 ps | -9.288 | -9.105 | 15.71 | 131 |
+
+The tighter cap moves the figure by 0.05 dB at most, so the deck runs the 10 ps cap. The tt rows
+come from runs side by side on a loaded machine, the ff_cold rows from single runs.
