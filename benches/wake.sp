@@ -32,6 +32,8 @@ komgatelna wake: whole circuit, calibration through d_cosim, four operating slot
 .param slots=10
 .param tend={tfirst + slots*tslot + 5n}
 .csparam tend={tend}
+.csparam tfirst_run={tfirst}
+.csparam tslot_run={tslot}
 .csparam vdd_run={vdd}
 .csparam vdig_run={vdig}
 .csparam emf_run={emf}
@@ -117,9 +119,7 @@ atonea [tone_op_l] [tone_op] tone_dac
 set num_threads=1
 save v(rf_out) v(sw) v(sw_en) v(cal_done) v(cal_fail) v(code0) v(code1) v(code2) v(code3)
 + v(xafe.trise) v(xafe.vb1) i(vvdd) i(vvdig) v(strobe) v(pass_buf) v(gclk) v(cal_done_late)
-if $&stop_done > 0.5
-  stop when v(cal_done_late) > $&vhalf_dig
-end
+stop when v(cal_done_late) > $&vhalf_dig
 * A mismatch sample is judged on settle_ns alone, which reads the same at the default reltol as
 * at 1e-4 and 1e-5, and so do the codes and verdicts (doc/convergence.md). The samples run at the
 * default, in about half the time; the corners need 1e-4 for the least gain.
@@ -131,6 +131,20 @@ end
 * The step is left to the truncation error, so it is fine only while the tone is on and at the
 * clock edges.
 tran 0.5n $&tend 0 2n
+
+* END AFTER FOUR OPERATING SLOTS
+* The run stops when cal_done is high; unless the calibration alone is wanted, it goes on until
+* the off time after the fourth operating slot is in, so the fifth slot that follows four trials
+* is not simulated.
+let t_done = time[length(time) - 1]
+if ($&stop_done < 0.5) & (t_done < tend - 1n)
+  let t_end = tfirst_run + (ceil((t_done - tfirst_run) / tslot_run) + 4) * tslot_run + 5n
+  delete all
+  if t_end < tend
+    stop when time = $&t_end
+  end
+  resume
+end
 let trise = v(xafe.trise)
 let vb1 = v(xafe.vb1)
 let i_vdd = i(vvdd)
