@@ -74,8 +74,9 @@ save v(vdd) v(sw_en) v(en) v(en_b) v(trise) v(trise_b) v(bypass) v(bypass_b) v(x
 + v(vb1) v(vb2) v(vbsink) v(xcore.gate1) v(xcore.gate2) v(xcore.xbuf.sgate)
 * The step is held by a tight error bound, not by a cap: a 100 ps cap with the default trtol
 * read the switch edges up to 14 ps off, and this gives the figures of a 100 ps cap at this
-* bound (within 0.1 ps and 0.01 mV at tt) in a fifth of the time.
-option trtol=1 reltol=1e-4
+* bound (within 0.1 ps and 0.01 mV at tt) in a fifth of the time. The 5 ns cap only matters in
+* the 10 us off time.
+option trtol=1 reltol=1e-4 klu
 
 * PROBE SLOTS
 * The run stops before each probe slot to set its code, and once more before slot 5 and slot 6.
@@ -87,7 +88,7 @@ stop when time = 4.45u
 stop when time = 4.95u
 stop when time = 5.45u
 stop when time = 15.5u
-tran 20p 15.85u 0 1n
+tran 20p 15.85u 0 5n
 let strobe_lead_ns = strobe_lead_run * 1e9
 echo "strobe_lead_ns = $&strobe_lead_ns" > strobe_probes.txt
 let found = 0

@@ -107,3 +107,17 @@ and reads the last 50 ns. A 10 ps cap in place of 5 ps (extracted core, KLU):
 
 The tighter cap moves the figure by 0.05 dB at most, so the deck runs the 10 ps cap. The tt rows
 come from runs side by side on a loaded machine, the ff_cold rows from single runs.
+
+## Startup bench
+
+The startup deck runs 15.85 us, of which 10 us is the off time before slot 6, at trtol 1 and
+reltol 1e-4. KLU and a 5 ns step cap in place of 1 ns (extracted core, tt, runs side by side):
+
+| Control | CPU (s) | settle_ns | switch_skew (ps) | gate1_strobe_mv | gate2_strobe_mv | code_strobe |
+|---|---|---|---|---|---|---|
+| 1 ns cap | 99.0 | 3.767 | 6.186 | -0.7477 | -0.3211 | 12 |
+| 1 ns cap, klu | 77.7 | 3.767 | 6.181 | -0.7477 | -0.3211 | 12 |
+| 5 ns cap, klu (as set) | 58.5 | 3.767 | 6.211 | -0.7474 | -0.3211 | 12 |
+
+The probe slots' leads and every other figure agree within 0.03 ps and 0.3 uV. KLU in the pulse
+bench saved 3% (30.0 against 30.9 s at tt), so that deck keeps the default solver.
