@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it and reported only faults that they could show. A second review later
-added three cases (S1 to S3), and the review of the first whole circuit seventeen (C1 to C17). Each row gives the failing case, its severity, the fix as built and
+added three cases (S1 to S3), the review of the first whole circuit seventeen (C1 to C17), and the
+review of the corners and the core seventeen more (D1 to D17), of which D5, D13, D14 and D17 belong
+to the gain step and are not in this table yet. Each row gives the failing case, its severity, the fix as built and
 the test or run that covers it. Where the covering part is not built yet, the row says so and the
 part stands in ``signoff/pending``.
 
@@ -233,6 +235,29 @@ part stands in ``signoff/pending``.
      - No release phase is built; the case is recorded.
      - ``make wake-strong`` (calibration at -20 dBm, operation at -40 dBm) at tt and ss_cold,
        recorded in the README and listed in ``signoff/pending`` where it misses 20 ns.
+   * - D2
+     - The startup bench ran code 11 at every corner, so a DAC whose width follows the boost
+       current failed it at ss_cold (bypass still closed at the 15 ns strobe), and that design
+       was dropped for the bench's choice, not the circuit's.
+     - medium
+     - The startup bench finds its strobe code at each corner with four probe slots (the
+       longest code whose unguarded bypass ends at least 2 ns before the strobe) and runs slot 6
+       at it: 12 at tt, 11 at ss_cold and ss_hot, 13 at ff_cold and ff_hot.
+     - ``startup`` at every corner (reported row ``code_strobe``; rows ``gate1_strobe_mismatch``
+       and ``gate2_strobe_mismatch`` at its code).
+   * - D3
+     - Every settling figure followed a 350 ns off time, while in use a slot can follow
+       milliseconds of idle.
+     - medium
+     - The in-use bench (``wake_cross``) calibrates at the corner and runs one slot at a time
+       from the off-state operating point: at the same temperature, at the other end of -40 to
+       105 C for the end corners, and one code either side of the found code. The node that
+       remembers the previous slot is the LNA drain, which floats while the header is off
+       (1.16 V after a long idle, 0.27 V after 350 ns at ss_cold); the found code settles alike
+       from both, one code below it does not (``first-slot`` in ``signoff/pending``).
+     - ``wake_cross`` at every corner: rows ``settle_idle`` and ``gain_idle``, and the reported
+       ``offset_idle`` (the output's mean at 20 ns against the on-state operating point) and
+       ``settle_code_lo`` and ``settle_code_hi``.
    * - D6
      - ``make wake``, the README's main command, stopped on a fresh clone with "layout of core:
        there is no file build/layout/core.gds": the target built the logic but not the layout.
@@ -264,3 +289,34 @@ part stands in ``signoff/pending``.
        mutation), and a dip from 146 to 149 ns for the last window.
      - ``tests/test_slot_windows.py``. Each mutation, applied to a copy of the scripts, fails it
        while the other unit tests pass.
+   * - D11
+     - ngspice sets trtol to 1 only in decks with XSPICE devices, so wake_run ran at trtol 7 and
+       read the tone's gain 1 dB low; the cross-temperature gains in the README and datasheet
+       carried that error.
+     - high
+     - Every deck with a tone sets ``.option trtol=1 reltol=1e-4 klu`` itself (the iip3 deck
+       reltol 1e-5 with a 10 ps cap). A ten times tighter control moves the least gain by
+       0.05 dB and the settle figure by nothing (``doc/convergence.md``), and wake_run reads
+       14.04 dB at tt against the wake bench's 14.08 dB. The cross-temperature figures in the
+       README and the datasheet come from the in-use bench at this control.
+     - The convergence runs in ``doc/convergence.md``; ``wake`` and ``wake_cross`` at every
+       corner.
+   * - D12
+     - sw_en rose 1.30 ns after sw in the wake bench (the XSPICE bridges and d_cosim's default
+       delay), where the logic's own path is a buffer and a multiplexer.
+     - medium
+     - The flow buffers the ports with sky130_fd_sc_hd__buf_2 (it chose delay cells before), and
+       its report gives 0.695 ns from the sw pin to the sw_en pin at the slow corner
+       (ss, -40 C, 1.60 V, 5% derate). d_cosim and wake_run carry that delay.
+     - ``flow`` (reported ``flow_sw_path``); ``wake`` prints the delay that it simulates
+       (reported ``sw_en_delay``: 0.84 ns at tt, from sw to the analog pin at half supply).
+   * - D16
+     - The first trial started from the power-up state, which needs about 10% more width; at
+       ss_hot that alone moved the found code up by one.
+     - medium
+     - cal_sar runs one priming slot at code 8 with the guard low and no strobe before the first
+       trial.
+     - ``tb/cal_sar_tb.sv`` through ``tests/test_logic.py`` (exactly one priming slot, first, at
+       code 8); the logic bench case whose pass model holds pass low through slot 1 only
+       (``tests/test_logic_bench.py``); ``wake`` prints each trial's code and verdict and the
+       priming slot's width.
