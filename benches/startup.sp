@@ -66,6 +66,8 @@ rlg src_out lg_mid 13.65   $ Lg and its Q of 10 at 2.44 GHz, as in the afe
 cmix rf_out 0 200f
 rmix rf_out 0 5k
 xreplica vb1 rep_en_b rep_out vdd 0 replica
+xkeep drain en_b 0 keeper
+xkeepr rep_out rep_en_b 0 keeper
 
 .control
 set num_threads=1

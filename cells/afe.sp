@@ -9,6 +9,12 @@ rlg lg_mid pad {2*3.14159265*2.44e9*lg/10}
 * RF CORE
 xcore pad rf_out drain vb1 vb2 vbsink en_b bypass bypass_b vdd vss core
 
+* OFF-STATE KEEPERS
+* The LNA drain and the replica drain remember the previous slot through Cc2 and through the
+* copy's Cgd on vb1; held low while off, every slot starts alike.
+xkeep drain en_b vss keeper
+xkeepr rep_out rep_en_b vss keeper
+
 * BIAS AND WAKE-UP PULSE
 xdrivers sw_en en en_b vdd vss drivers
 xbias en en_b trise trise_b vb1 vb2 vbsink vdd vss bias

@@ -133,6 +133,8 @@ xdrivers sw_en en en_b vdd 0 drivers
 xbias en en_b trise trise_b vb1 vb2 vbsink vdd 0 bias
 xcore pad out drain vb1 vb2 vbsink en_b bypass bypass_b vdd 0 core
 xreplica vb1 0 rep_out vdd 0 replica
+xkeep drain en_b 0 keeper
+xkeepr rep_out 0 0 keeper
 rpad pad 0 50
 cmix out 0 200f
 rmix out 0 5k
@@ -344,6 +346,7 @@ xbias en en_b trise trise_b vb1 vb2 vbsink vdd 0 bias
 xdac en en_b code0 code1 code2 code3 guard starve vdd 0 dac
 xpulse en starve trise trise_b bypass bypass_b vdd 0 pulse
 xcore pad out drain vb1 vb2 vbsink en_b bypass bypass_b vdd 0 core
+xkeep drain en_b 0 keeper
 rpad pad 0 50
 cmix out 0 200f
 rmix out 0 5k
