@@ -10,8 +10,8 @@ rlg lg_mid pad {2*3.14159265*2.44e9*lg/10}
 xcore pad rf_out drain vb1 vb2 vbsink en_b bypass bypass_b vdd vss core
 
 * OFF-STATE KEEPERS
-* The LNA drain and the replica drain remember the previous slot through Cc2 and through the
-* copy's Cgd on vb1; held low while off, every slot starts alike.
+* A floating drain keeps a level that depends on the idle time (the LNA drain sits at 1.16 V
+* after a long idle and at 0.27 V after 350 ns off), so both drains are held low while off.
 xkeep drain en_b vss keeper
 xkeepr rep_out rep_en_b vss keeper
 

@@ -54,8 +54,8 @@ xsu3 vp kick ksrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 xsu4 ksrc en vn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OFF STATE
-* The rails float while off, and the turn-off edge leaves them near 2 V for microseconds at
-* -40 C; held at vdd, the next slot does not depend on how long the off time was.
+* The rails float while off and drift with the idle time, by 0.3 to 0.6 V between a long idle
+* and a 350 ns off time, so minimum PMOS hold them at vdd, since only leakage acts on them.
 xrk1 vddb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrk2 vddbb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff1 vp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -87,24 +87,6 @@ xd1b d1b vb1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=
 * a dummy half the NMOS switch's width takes back its channel charge, which kicked vb1 8 mV
 * low when trise fell, more than the weak main branch restores within the bypass hold
 xs1dum vb1 trise_b vb1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-
-* VB1 SLEW HELPER
-* An lvt follower from the boost rail, on with trise, pulls vb1 up to about 100 mV short of its
-* final value, so the boost copies only finish the last part. Its gate sits on two diodes fed
-* from vpm: an lvt diode and a copy of the vb1 diode at about an eighth of its density. Its
-* current (about 0.8 mA at the peak) does not follow the constant-gm law, so it helps most where
-* the boost copies are weakest: the need at ss, -40 C fell from 6.4 to 3.7 ns, at 105 C from
-* 2.4 to 1.8 ns.
-xhs hg vpm vddbb vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhd2 hg hg hs2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhd1 hs2 hs2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xhsw hd trise_b vddbb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xhf hd hg vb1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* Every helper node is pulled low while off: left floating, hd and hs2 kept charge from the
-* previous slot and the first slot after a long idle needed 12% more width at ss, -40 C.
-xhoff hg en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhoff2 hs2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhoff3 hd en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * VBSINK, BUFFER SINK GATE
 * 100 uA into a 5 um diode, 20 uA/um as in the sink

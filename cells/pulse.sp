@@ -11,10 +11,8 @@ xiep en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.2
 xsp delay en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsn delay en starve vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * timing capacitor, an NMOS in inversion over the whole swing: flat over temperature and
-* only a few percent over process, unlike the MIM, which moves with the resistor corner.
-* With the vb1 slew helper the hot corners need about 1.1 ns, so l is 1.75 (was 3.4), which
-* puts ff_hot near code 4 and ss_cold near code 12.
-xct vss delay vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* only a few percent over process, unlike the MIM, which moves with the resistor corner
+xct vss delay vss vss sky130_fd_pr__nfet_01v8 w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * THRESHOLD AND SHARPENING
 * The threshold is the Vgs of an NMOS fed from a poly resistor, like the DAC diode, so the

@@ -380,9 +380,14 @@ always on the extracted core. The decks' own control is recorded in `doc/converg
   drain group at its post-slot values at the start (.ic) brings the idle slot to 17.21 ns and
   the mean at 20 ns to 9.8 mV low; the bias group alone gives 14.4 mV low. A 0.5/0.15 um NMOS from
   the drain to vss, gated by en_b, in a scratch copy of afe.sp made both slots settle alike
-  (17.21 ns at ss_cold code 11, 11.48 ns at tt code 7). Fix needed, not built: an off-state clamp
-  on the LNA drain (afe or core), so that every slot starts from the same drain whatever the idle
-  time; its junction and overlap capacitance on the drain is about 1 fF.
+  (17.21 ns at ss_cold code 11, 11.48 ns at tt code 7). Fix: a keeper on the LNA drain while
+  en_b is high and one on the replica drain while rep_en_b is high (five 0.42/15 um NMOS in
+  series, under 1 uA each), and PMOS pull-ups that hold the bias block's rails vddb and vddbb at
+  vdd while en is low. With them the slot from the off-state operating point and the slot after
+  it settle alike one code below the found one: 11.48 ns in both at tt (code 8) and 16.80 ns in
+  both at ss_cold (code 11), and wake_cross at tt reads 10.66 ns for code 7 from the off-state
+  point. Gv, S11, NF and replica_delta stay within 0.01 dB and 0.02 mV of the datasheet at every
+  corner, power at tt is 3.78 mW, and standby at ff_hot rises from 6.43 to 7.30 uA.
 - **The wake bench took 494 s of CPU at tt, and 696 s with the priming slot under a heavier load.** Fix: the tone only where a figure reads it
   (the trials and the priming slot to the comparator's decision, the code-8 trial whole, the
   first two operating slots), KLU, and a 2 ns step cap in the off times. The converged control
@@ -520,6 +525,71 @@ always on the extracted core. The decks' own control is recorded in `doc/converg
     ss_cold from below at about 6.3 ns (gate2 through TG2), and settle_margin bounds it from above
     at about 7.8 ns (with the 5.95 ns hold there), so that slot needs its own fix (gate2 or Cc2
     brought to the steady start) before the cold need can be shortened much.
+  - The design for attempts 4 to 6 adds to 041e6c4 an off-state keeper on the LNA and replica
+    drains, pull-ups on vddb and vddbb, a vb1 slew helper (an lvt follower from the boost rail on
+    while trise is high, its gate on two diodes fed from vpm) and a timing capacitor of L = 1.75 um
+    in place of 3.4 um (commit 0cf1878, extracted core). The wake bench found codes 8 at tt, 12 at
+    ss_cold, 6 at ss_hot, 11 at ff_cold and 4 at ff_hot, and settled in 9.43, 14.75, 10.25, 9.43
+    and 7.38 ns. Cold to hot met 20 ns (ss_cold 14.34 ns, ff_cold 9.43 ns), but hot to cold did
+    not: ss_hot code 6 (2.59 ns of guarded pulse at -40 C) settled in 93.4 ns and ff_hot code 4
+    (1.61 ns) in 107.8 ns, with codes 5 and 7, and 3 and 5, no better.
+  - The need on that design, from single slots from the off-state operating point. Settling
+    within 20 ns has a sharp lower edge in guarded width: 3.22 ns gives 65.2 ns and 3.67 ns gives
+    11.5 ns at ss, -40 C; 2.36 ns gives 32.8 ns and 2.68 ns gives 8.6 ns at ff, -40 C; 1.32 ns gives
+    43.9 ns and 1.39 ns gives 7.0 ns at ff, 105 C; at ss, 105 C the shortest width tried (1.94 ns)
+    settles in 9.4 ns. The calibration need (unguarded width between the largest failing and the
+    least passing trial) is 3.30 to 4.13 ns at ss_cold, 1.60 to 1.75 ns at ss_hot, 1.64 to 1.84 ns
+    at tt, 2.03 to 2.43 ns at ff_cold and 1.07 to 1.15 ns at ff_hot. Calibration thus asks for
+    1.6 times the settling need at ss_cold but only about 1.25 times at ff_hot, which adds to the
+    slope. For a code found hot to settle at -40 C one code below, the DAC's cold to hot width
+    ratio must be at least the code step times the cold settling edge over guard times the hot
+    calibration need: 1.4 to 1.7 at ss and 1.5 to 1.8 at ff with the guard of 1.52. A guard of
+    1.65 lowers that to 1.25 to 1.65 and adds about 0.6 ns to settle at ss_cold.
+  - What fails in such a slot. At ss, -40 C, code 8 (3.22 ns guarded), vb1 is still 9 mV low
+    12 ns after Switch, and gate1 is 19 mV low at that time, after the bypass has opened; the drain
+    then sits 78 to 92 mV high from 15 to 50 ns and decays only with RB1 C. Code 9 (3.67 ns)
+    leaves gate1 12 mV low, and that slot settles in 11.5 ns. vbsink is 71 mV low at 9 ns with
+    code 8 and 27 mV low with code 9, and within 7 mV of its final value by 12 ns in both.
+  - Attempt 4: a boost copy in the DAC. A PMOS on vpb in the bias block (12 to 96 um, L 0.25),
+    switched by trise_b like the boost sources, feeds a bank of three diode units (two more on the
+    guard), and a second unit on that gate sits beside every resistor-fed unit, so each branch
+    carries a resistor part and a boost part. Block decks (drivers, bias, DAC, pulse generator,
+    extracted core) gave, at code 8 with the guard off, a cold to hot width ratio of 1.35 at ss and
+    1.27 at ff with the 12 um copy, 1.63 and 1.62 with 48 um and 1.49 and 1.51 with 96 um. The
+    ratio does not hold at low codes: with 12 um it is 0.94 at code 0. With 48 um (timing
+    capacitor 10 um long) code 0 is 2.70 ns at ss_hot and 2.04 ns at ff_hot, and a fit of width
+    against 1 / (16 - code) leaves a part of 1.9 and 1.5 ns that the capacitor does not set. The
+    copy's current comes with vpb, 2 to 3 ns after en at 105 C and 4 to 6 ns after it at -40 C;
+    until then the DAC current at code 8 is 0.38 to 0.62 of its final value. Short pulses end on
+    the resistor part alone, and with the copy large its start sets a floor above the hot
+    calibration need, so calibration would find code 0 at ss_hot and ff_hot. The whole circuit was
+    not run with it.
+  - Attempt 5: the slope from the reference diodes. More diode width on nbias (30 and 90 um
+    beside the ten units, guard and kick scaled) lowers their density four and ten times, so their
+    Vgs falls with temperature and (vdd - Vgs)/R rises. Four times gave a cold to hot ratio of 1.02
+    at code 8 (3.84 ns at ss_cold, 3.76 ns at ss_hot). Ten times gave 1.30 at code 8, but the kick
+    then dominated the short codes (code 0 at 0.32 to 0.54 ns) and code 12 came out three to five
+    times code 8. Dropped.
+  - Attempt 6: units on a fixed gate voltage. A second unit beside every unit has its gate on a
+    poly divider from the DAC's switched rail (0.33 to 0.4 of the supply, 1 to 8 um wide), which
+    settles within about 0.3 ns of en, so that part of the current follows the threshold's fall
+    with temperature. The cold to hot ratio at code 8 was 0.97 to 1.06 at ss and 1.06 at ff (1.23
+    at code 12 with 8 um at 0.375 of the supply). Near the zero-temperature-coefficient point the
+    slope is small, and below it the current grows exponentially with the process's threshold.
+    Dropped.
+  - None of attempts 4 to 6 is kept. The crossing needs a unit current with a slope of 1.4 to
+    1.8 between 105 and -40 C that is there within about 1 ns of en, where the hot pulses end. A
+    resistor current is there at once but flat, and every current of the bias block arrives 2 to
+    6 ns after en. Two rows also bound the hot end. With the slew helper the calibration need at
+    ff_hot is 1.07 to 1.15 ns, while under the DAC law (width = w_min + w_code / (16 - code))
+    code 0 is at least half of code 8. With code 8 at 2.2 ns or more (model_width_c8), code 0 is
+    then at least 1.1 ns, inside that range, and calibration at ff_hot finds code 0 or at best 1
+    (code_range asks for at least 1). With the 1.75 um capacitor the model bench read
+    code 8 at 1.87 ns at tt, 2.12 at ss_cold, 2.22 at ss_hot, 1.57 at ff_cold and 1.69 at ff_hot.
+    The helper also moves boost_gate2_error to 8.76 mV at ff_cold and 7.20 mV at ff_hot (9.22 mV
+    at ff_cold with the 3.4 um capacitor, 1.29 mV without the helper), and power at tt to 3.83 mW.
+    The helper and the shorter capacitor are therefore not kept; the keeper and the pull-ups are
+    (In use).
 - **gate1 and gate2 at the strobe with the strobe code of each corner.** With the probe slots the
   startup bench runs slot 6 at code 12 at tt, in the nominal run and in every one of the ten
   samples (its bypass ends 2.91 to 3.67 ns before the strobe), where it ran code 11. The bypass
