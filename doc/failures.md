@@ -589,7 +589,10 @@ always on the extracted core. The decks' own control is recorded in `doc/converg
     The helper also moves boost_gate2_error to 8.76 mV at ff_cold and 7.20 mV at ff_hot (9.22 mV
     at ff_cold with the 3.4 um capacitor, 1.29 mV without the helper), and power at tt to 3.83 mW.
     The helper and the shorter capacitor are therefore not kept; the keeper and the pull-ups are
-    (In use).
+    (In use). With them alone, wake_cross finds code 5 at ss_hot and code 3 at ff_hot, which
+    settle at -40 C in 113.5 ns (least gain -7.18 dB) and 120.5 ns (5.36 dB); cold to hot meets
+    20 ns (ss_cold code 12 in 18.44 ns, ff_cold code 11 in 11.89 ns), but at ss_cold code 13 takes
+    21.72 ns at 105 C, so there is no code of margin above.
 - **gate1 and gate2 at the strobe with the strobe code of each corner.** With the probe slots the
   startup bench runs slot 6 at code 12 at tt, in the nominal run and in every one of the ten
   samples (its bypass ends 2.91 to 3.67 ns before the strobe), where it ran code 11. The bypass
