@@ -573,10 +573,10 @@ always on the extracted core. The decks' own control is recorded in `doc/converg
   - Attempt 6: units on a fixed gate voltage. A second unit beside every unit has its gate on a
     poly divider from the DAC's switched rail (0.33 to 0.4 of the supply, 1 to 8 um wide), which
     settles within about 0.3 ns of en, so that part of the current follows the threshold's fall
-    with temperature. The cold to hot ratio at code 8 was 0.97 to 1.06 at ss and 1.06 at ff (1.23
-    at code 12 with 8 um at 0.375 of the supply). Near the zero-temperature-coefficient point the
-    slope is small, and below it the current grows exponentially with the process's threshold.
-    Dropped.
+    with temperature. The cold to hot ratio at code 8 was 0.97 to 1.13 at ss and 0.98 to 1.10 at
+    ff (at most 1.27, at code 12 with 4 um at 0.4 of the supply). Near the point of zero
+    temperature coefficient the slope is small, and below it the current grows exponentially with
+    the process's threshold. Dropped.
   - None of attempts 4 to 6 is kept. The crossing needs a unit current with a slope of 1.4 to
     1.8 between 105 and -40 C that is there within about 1 ns of en, where the hot pulses end. A
     resistor current is there at once but flat, and every current of the bias block arrives 2 to
