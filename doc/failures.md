@@ -560,7 +560,7 @@ always on the extracted core. The decks' own control is recorded in `doc/converg
     capacitor 10 um long) code 0 is 2.70 ns at ss_hot and 2.04 ns at ff_hot, and a fit of width
     against 1 / (16 - code) leaves a part of 1.9 and 1.5 ns that the capacitor does not set. The
     copy's current comes with vpb, 2 to 3 ns after en at 105 C and 4 to 6 ns after it at -40 C;
-    until then the DAC current at code 8 is 0.38 to 0.62 of its final value. Short pulses end on
+    until then the DAC current at code 8 is 0.33 to 0.62 of its final value. Short pulses end on
     the resistor part alone, and with the copy large its start sets a floor above the hot
     calibration need, so calibration would find code 0 at ss_hot and ff_hot. The whole circuit was
     not run with it.
