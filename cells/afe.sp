@@ -9,6 +9,12 @@ rlg lg_mid pad {2*3.14159265*2.44e9*lg/10}
 * RF CORE
 xcore pad rf_out drain vb1 vb2 vbsink en_b bypass bypass_b vdd vss core
 
+* OFF-STATE KEEPERS
+* A floating drain keeps a level that depends on the idle time (the LNA drain sits at 1.16 V
+* after a long idle and at 0.27 V after 350 ns off), so both drains are held low while off.
+xkeep drain en_b vss keeper
+xkeepr rep_out rep_en_b vss keeper
+
 * BIAS AND WAKE-UP PULSE
 xdrivers sw_en en en_b vdd vss drivers
 xbias en en_b trise trise_b vb1 vb2 vbsink vdd vss bias
