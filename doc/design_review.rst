@@ -235,6 +235,21 @@ part stands in ``signoff/pending``.
      - No release phase is built; the case is recorded.
      - ``make wake-strong`` (calibration at -20 dBm, operation at -40 dBm) at tt and ss_cold,
        recorded in the README and listed in ``signoff/pending`` where it misses 20 ns.
+   * - D1
+     - A code found at 105 C failed at -40 C (ss code 4: 117 ns and -7.5 dB; ff code 3: 121 ns),
+       because the needed width follows the boost current, which halves from hot to cold, while
+       the DAC's width is flat.
+     - high
+     - Not fixed. Six attempts are recorded in ``doc/failures.md`` (Open), three of them on the
+       design with the drain keepers: a boost copy in the DAC, low-density reference diodes and
+       units on a fixed gate voltage. The crossing needs a DAC width 1.4 to 1.8 times longer at
+       -40 C than at 105 C, present within about 1 ns of en, where the hot pulses end; a resistor
+       current is there at once but flat, and every current of the bias block arrives 2 to 6 ns
+       after en. ``settle_cross`` and ``gain_cross`` stand in ``signoff/pending`` with their best
+       figures, and the datasheet asks the SoC to recalibrate after the die cools.
+     - ``wake_cross`` at the four end corners (rows ``settle_cross`` and ``gain_cross``, with the
+       guarded width at the operating temperature and the settle figures of the neighbouring
+       codes reported).
    * - D2
      - The startup bench ran code 11 at every corner, so a DAC whose width follows the boost
        current failed it at ss_cold (bypass still closed at the 15 ns strobe), and that design
@@ -253,11 +268,23 @@ part stands in ``signoff/pending``.
        from the off-state operating point: at the same temperature, at the other end of -40 to
        105 C for the end corners, and one code either side of the found code. The node that
        remembers the previous slot is the LNA drain, which floats while the header is off
-       (1.16 V after a long idle, 0.27 V after 350 ns at ss_cold); the found code settles alike
-       from both, one code below it does not (``first-slot`` in ``signoff/pending``).
+       (1.16 V after a long idle, 0.27 V after 350 ns at ss_cold), with the bias block's rails.
+       Weak keepers hold the LNA and replica drains low while off, and PMOS pull-ups hold the
+       rails at vdd. One code below the found code the slot from the off-state point now settles
+       as later slots do: 16.80 ns in both at ss_cold (code 11), where it took 30.33 against
+       17.21 ns before, and 10.66 ns at tt (code 7), where it took 31.97 ns.
      - ``wake_cross`` at every corner: rows ``settle_idle`` and ``gain_idle``, and the reported
        ``offset_idle`` (the output's mean at 20 ns against the on-state operating point) and
        ``settle_code_lo`` and ``settle_code_hi``.
+   * - D4
+     - settle was 19.26 ns at ss_cold against 20 ns, before the bias, pulse and DAC are drawn.
+     - medium
+     - Not met. A row ``settle_margin`` holds settle to 16 ns at every corner. The three
+       attempts at a shorter cold need (a doubled vpb diode current, a charge-sharing kick of
+       vpb, the vb1 slew helper) each broke another row (``doc/failures.md``, Open); the slew
+       helper reached 14.75 ns at ss_cold but moved boost_gate2_error to 8.76 mV at ff_cold.
+       settle is 18.85 ns at ss_cold with the drain keepers.
+     - ``wake`` at every corner (rows ``settle``, ``settle_margin`` and ``settle_stretch``).
    * - D6
      - ``make wake``, the README's main command, stopped on a fresh clone with "layout of core:
        there is no file build/layout/core.gds": the target built the logic but not the layout.
@@ -310,6 +337,17 @@ part stands in ``signoff/pending``.
        (ss, -40 C, 1.60 V, 5% derate). d_cosim and wake_run carry that delay.
      - ``flow`` (reported ``flow_sw_path``); ``wake`` prints the delay that it simulates
        (reported ``sw_en_delay``: 0.84 ns at tt, from sw to the analog pin at half supply).
+   * - D15
+     - The constant-gm unit current rose 1.6 times from -40 to 105 C where the need rose 2.7
+       times; an earlier attempt made up the rest with a start-up overshoot.
+     - high
+     - The need was measured on the current design from single slots from the off-state point:
+       the settling edge in guarded width and the hot calibration need at every end corner give
+       the slope that the DAC must have (1.4 to 1.7 at ss, 1.5 to 1.8 at ff, with one code of
+       margin and the guard of 1.52). No attempt leans on an overshoot; none reached the slope
+       in time (row D1).
+     - The block decks of attempts 4 to 6 and ``wake_cross`` at the end corners
+       (``doc/failures.md``, Open).
    * - D16
      - The first trial started from the power-up state, which needs about 10% more width; at
        ss_hot that alone moved the found code up by one.
