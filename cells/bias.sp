@@ -16,11 +16,12 @@ xmn2 vp vn vrs vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.
 xrs vrs vss vss sky130_fd_pr__res_high_po w=1.41 l=5
 
 * MIRROR GATES
-* vpm serves the main sources and vpb the boost sources, each from its own diode on the boost
-* rail. The boost sources kick vpb when they turn off, and vpm stays clear of it, so the main
-* branches hold the lines while the gates settle. Both diode currents come from vp through an
-* NMOS mirror (vq), which keeps vn clear of the steps. vq carries 100 uA into 60 um of mirror
-* gates, so it is up about 2 ns after en; at 25 uA the boost started 4 ns late at ss, -40 C.
+* vpm serves the main sources and the vb1 boost, vpb the other boost sources, each from its own
+* diode on the boost rail. The vb2 and vbsink boosts kick vpb when they turn off, and the vb1
+* boost's kick on vpm is mostly cancelled, so the main branches hold the lines while the gates
+* settle. Both diode currents come from vp through an NMOS mirror (vq), which keeps vn clear of
+* the steps. vq carries 100 uA into 60 um of mirror gates, so it is up about 2 ns after en; at
+* 25 uA the boost started 4 ns late at ss, -40 C.
 xpq vq vp vddb vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xnq vq vq vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xnqm vpm vq vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -75,14 +76,29 @@ xs1n vb1 en d1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 xd1 d1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * VB1 BOOST
-* six copies of the vb1 branch, 420 uA while trise is high
-xp1b p1b vpb vddbb vdd sky130_fd_pr__pfet_01v8 w=144 l=0.25 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
+* six copies of the vb1 branch, 420 uA while trise is high. The source shares vpm with the main
+* source, so the mirror diodes and their NMOS mirrors drop out of the offset that the boost
+* leaves on vb1 and gate1 (their mismatch set about half of it on vpb).
+xp1b p1b vpm vddbb vdd sky130_fd_pr__pfet_01v8 w=144 l=0.25 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
 xs1pb vb1 trise_b p1b vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
 xs1nb vb1 trise d1b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 xd1b d1b vb1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-* a dummy half the NMOS switch's width takes back its channel charge, which kicked vb1 8 mV
-* low when trise fell, more than the weak main branch restores within the bypass hold
-xs1dum vb1 trise_b vb1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* A dummy takes back the NMOS switch's channel charge, which kicked vb1 8 mV low when trise
+* fell, more than the weak main branch restores within the bypass hold. It is 18 um, not half
+* the switch, because it also makes up on vb1 for the part of the vpm kick that the cancel
+* below leaves, so gate1 is centred at the strobe at tt.
+xs1dum vb1 trise_b vb1 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+
+* VPM KICK CANCEL
+* When trise falls, the vb1 boost source's drain rises to the rail and kicks vpm up, which left
+* vb2 19 mV low 0.5 ns later and gate2 4 mV low at the strobe (tt). A local inverter of trise_b
+* takes part of that charge back through a small MIM. A full cancel (2.1 um) left gate2 2.1 mV
+* high at the strobe, which is the bypass switch's own kick as it opens, so the MIM is smaller
+* and the vb1 dummy above makes up the rest on gate1. Driving the MIM from trise itself skewed
+* the trise edges by 30 ps.
+xkin kend trise_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkip kend trise_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkc vpm kend sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 
 * VBSINK, BUFFER SINK GATE
 * 100 uA into a 5 um diode, 20 uA/um as in the sink
@@ -127,9 +143,10 @@ xrxb4 x2b vss vss sky130_fd_pr__res_high_po w=1.41 l=15
 
 * WIRE LOADS
 cwp vp vss 10f     $ vp runs to every mirror
-cwpm vpm vss 8f    $ vpm to the three main sources
-cwpb vpb vss 8f    $ vpb to the three boost sources
+cwpm vpm vss 8f    $ vpm to the main sources and the vb1 boost
+cwpb vpb vss 8f    $ vpb to the vb2 and vbsink boosts
 cwb1 vb1 vss 5f    $ vb1 to bias_sw
 cwb2 vb2 vss 5f    $ vb2 to bias_sw
 cwbs vbsink vss 5f $ vbsink to the buffer sink
+cwk kend vss 2f    $ kend to the cancel MIM
 .ends bias

@@ -528,7 +528,66 @@ always on the extracted core. The decks' own control is recorded in `doc/converg
   the ten samples at tt (extracted core, circuit of 041e6c4) gate1 reads -2.52 to +0.63 mV with
   4 outside 1.5 mV (-0.75 mV nominal), against -2.74 to +0.43 mV with 5 outside at code 11, and
   gate2 reads -6.99 to +4.70 mV with 2 outside 6 mV (-0.32 mV nominal), against -9.35 to
-  +2.47 mV. gate2_strobe_mismatch is now a row within 6 mV and stays pending. No circuit attempt
-  at either row was made on this design; the three attempts above on the older bench remain the
-  record of what was tried, and the spread still comes mostly from the main vb1 diode and source
-  and from the vpm and vpb mirror diodes.
+  +2.47 mV. gate2_strobe_mismatch is now a row within 6 mV. The three attempts below
+  were made on this design, in 10 samples at tt with the strobe code of 12 in every sample, and
+  attempt 3 meets both rows and is kept.
+  - Where the error comes from. We saved the inner nodes of slot 6 in samples 5, 6 and 10 and in
+    the nominal run. vpm and vpb are both about 27 mV under their final values during the boost
+    (the boost rail's drop). The boost ends 4.6 ns before bypass falls, and vb1 then relaxes on
+    the main branch with a 2.7 ns time constant, so about a fifth of vb1's offset at the end of
+    the boost (-9.7 mV in sample 10, +6.8 mV in sample 5) is still on gate1 when the switches
+    open, and gate1 keeps it past the strobe. gate2 follows gate1 more than its own boost. The
+    drain settles with gate1, and its slope drives about 10 uA through Cc2 into vb2, whose line
+    (the follower copy on Rx) is about 1.2 kohm, so vb2 and gate2 sat 8 mV low before bypass
+    fell in sample 10 and 2 mV high in sample 5. Over the samples gate2 at the strobe is about
+    0.7 times vb1's boost offset. When bypass opens, gate2 moves about 2 mV up, the kick of its
+    own switch.
+  - Attempt 1: the vb1 boost source on vpm beside the main source, as in attempt 3 of the entry
+    above, with the hold as built. Alone it set the nominal gate1 at -1.66 mV and gate2 at
+    -4.21 mV at the strobe, because the source's drain kicks vpm 9 mV up 0.5 ns after trise
+    falls and vb2 then sits 19 mV low. A MIM from trise to vpm cancels the kick, but a 3 um one
+    skewed the trise edges by 31.7 ps at tt (55.5 ps at 4 um), so the MIM (2.2 um) is driven by a
+    local inverter of trise_b, which leaves the skew at 6.2 ps. In mismatch gate1 reads -1.73 to
+    +0.59 mV with 2 outside (samples 6 and 10, sigma 0.86 against 1.24 mV), -0.41 mV nominal,
+    and gate2 -3.35 to +4.79 mV with none outside (sigma 3.12 against 4.55 mV), +1.45 mV
+    nominal. vb1's boost offset has a sigma of 4.29 mV against 6.24 mV, about what the main
+    diode's own threshold gives, so the rest of gate1's spread is that diode's.
+  - Attempt 2: attempt 1 centred, with the vb1 boost dummy at 11 um instead of 6 um and the MIM
+    at 2.1 um. gate1 reads -1.36 to +0.97 mV (0.00 mV nominal) and gate2 -2.67 to +5.45 mV
+    (+2.13 mV nominal), both met, with 0.14 and 0.55 mV to spare. gate2 is at the vb2 level until
+    bypass opens and then takes the 2 mV kick of its switch, which is in the core's layout.
+    Without mismatch every startup row held at ss_cold, ss_hot and ff_hot.
+  - Attempt 3: attempt 2 with gate2 centred as well. A smaller MIM (1.55 um) leaves part of the
+    vpm kick, which lowers vb2 ahead of the switch's kick, and a wider dummy (18 um) brings
+    gate1 back. Below about 1.7 um the MIM moves gate2 little (+1.67 mV at 1.4 um with a 21 um
+    dummy), so gate2 cannot be centred further this way. In mismatch gate1 reads -1.20 to
+    +1.16 mV (+0.20 mV nominal, sigma 0.86 mV) and gate2 -3.38 to +4.79 mV (+1.49 mV nominal,
+    sigma 3.12 mV), none outside. The other startup rows, nominal against the design as built:
+
+    | Row | tt | ss_cold | ss_hot | ff_hot |
+    |---|---|---|---|---|
+    | boost_gate1_error | 0.10 (-0.84) mV | -0.39 (-1.50) mV | 0.10 (-0.92) mV | 0.69 (-0.33) mV |
+    | boost_gate2_error | 1.71 (0.24) mV | 0.16 (-1.90) mV | 0.86 (-0.76) mV | 3.42 (2.87) mV |
+    | sink_gate_error | -0.69 (-0.68) mV | -0.76 (-0.81) mV | -0.55 (-0.58) mV | -0.79 (-0.78) mV |
+    | switch_skew | 14.7 (6.2) ps | 26.2 (17.0) ps | 22.0 (19.1) ps | 12.1 (4.6) ps |
+    | settle | 3.77 (3.77) ns | 4.41 (4.40) ns | 4.60 (4.60) ns | 3.21 (3.21) ns |
+    | header_on | 0.47 (0.47) ns | 0.51 (0.51) ns | 0.60 (0.60) ns | 0.45 (0.45) ns |
+
+    The skew grows with the dummy's load on trise_b, and in the samples at tt it reaches 18.2 ps.
+    In the wake bench without mismatch, the design as built run in the same deck gives the
+    figures in parentheses. Calibration finds code 7 (8) at tt and 2 (3) at ff_hot, so ff_hot is
+    one code above code_range's floor. Settle is 10.66 (11.48) ns at tt and 7.79 (7.38) ns at
+    ff_hot, the least gain 14.09 (14.08) dB and 13.78 (13.78) dB, standby 0.82 (0.82) uA and
+    6.44 (6.44) uA. Power at tt is 3.800 (3.785) mW. Of the 7 pJ a slot that this adds, 3.6 pJ
+    comes in the first 5 ns, during the boost, where vpm now carries the vb1 boost source as
+    well, and the rest is the settling tail of the lower code. We take the stronger start of the
+    boost to be what lets the shorter trial pulses pass, but did not check it on the inner nodes.
+    At ss_cold nothing moved: code 12 (12), settle 18.85 (18.85) ns, least gain 13.04 (13.00) dB.
+    replica_delta is 61.74 mV at tt, as before to 0.01 mV (it is read in steady state), and
+    replica_sigma 7.28 mV over its 30 samples. The pulse cell is not changed, so the pulse bench's
+    figures are not either, but its load on trise_b still holds a 6 um NMOS for the vb1 dummy,
+    which is now 18 um, with 1.26 um of inverter gates beside it.
+  - Not tried on this design: a longer hold, which would cut the fifth of the boost's offset that
+    the main branch leaves, because it brought the code at ff_hot to the edge of code_range
+    before. What is left of gate1's spread is the main vb1 diode's threshold, a single 5 um finger
+    copied from M1, so a longer hold or a faster main branch is what remains to try.
