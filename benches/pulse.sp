@@ -43,13 +43,16 @@ xlbe en 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * SWITCH GATES ON THE PULSE OUTPUTS
 * The gate widths of the real loads, with their channels held at mid supply: trise takes the
-* NMOS boost switches and the vb2 dummy, trise_b the PMOS boost switches and the vb1 dummy,
-* bypass and bypass_b the transmission gates, their dummies and the sink-filter bypass.
+* NMOS boost switches and the vb2 dummy, trise_b the PMOS boost switches, the vb1 dummy and the
+* vpm cancel's inverter, bypass and bypass_b the transmission gates, their dummies and the
+* sink-filter bypass.
 vsd sd 0 dc 0.9
 xltn sd trise sd 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=2.9 pd=23 ps=23
 xltp sd trise sd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=18 ps=18
 xltbp sd trise_b sd vdd sky130_fd_pr__pfet_01v8 w=66 l=0.15 nf=22 ad=9.57 as=9.57 pd=73 ps=73
-xltbn sd trise_b sd 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.2 ps=7.2
+xltbn sd trise_b sd 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.6 ps=18.6
+xltkn sd trise_b sd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xltkp sd trise_b sd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xlbn sd bypass sd 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6 ad=3.48 as=3.48 pd=26 ps=26
 xlbn2 sd bypass sd 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9 ps=9
 xlbp sd bypass sd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=18 ps=18

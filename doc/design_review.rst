@@ -306,6 +306,18 @@ part stands in ``signoff/pending``.
      - ``.ci/run`` on a clean clone: it fails above 150 minutes unless ``signoff/pending`` lists
        ``ci-cpu``, and fails while the line stays once a passing run meets the bound.
        ``tests/test_ci_cpu.py`` holds the table to known run times.
+   * - D8
+     - gate2 against vb2 at the strobe read -9.35 to +2.47 mV over the ten samples, where
+       boost_gate2_error allows 6 mV without mismatch, and calibration does not watch gate2.
+     - medium
+     - A row ``gate2_strobe_mismatch`` within 6 mV. gate2 follows vb1's boost offset through the
+       drain and Cc2 more than its own boost, so the vb1 boost source moved to vpm beside the
+       main source, a small MIM driven by a local inverter of trise_b takes back that source's
+       kick on vpm, and the vb1 dummy is 18 um. The ten samples at tt read -4.12 to +5.50 mV.
+       The same change narrowed gate1 (sigma 1.24 to 0.86 mV), which still has one sample of ten
+       outside 1.5 mV and stays pending with three attempts (``doc/failures.md``, Open).
+     - The startup bench's mismatch run at tt (rows ``gate2_strobe_mismatch`` and
+       ``gate1_strobe_mismatch``).
    * - D9
      - In ``scripts/slot_measure.py`` a settle reference window of 100 to 150 ns in place of 130 to
        150 ns, and gain windows from 30 ns in place of 20 ns, each left every unit test passing.
@@ -316,6 +328,16 @@ part stands in ``signoff/pending``.
        mutation), and a dip from 146 to 149 ns for the last window.
      - ``tests/test_slot_windows.py``. Each mutation, applied to a copy of the scripts, fails it
        while the other unit tests pass.
+   * - D10
+     - replica_delta was 42.9 mV at ss_cold against its 41 mV bound, and power 3.80 mW against
+       4 mW at tt, with little room for a redesign.
+     - low
+     - Each change states its cost in both (``doc/failures.md``). The drain keepers and rail
+       pull-ups moved replica_delta by under 0.02 mV and power at tt from 3.785 to 3.780 mW; the
+       vb1 boost on vpm added 15 uW. Power at tt is 3.801 mW with both, 1.2 uW over the 3.8 mW
+       budget, and ``signoff/pending`` lists it (``power-budget``). replica_delta reads 42.94 mV
+       at ss_cold.
+     - Rows ``power`` and ``replica_delta``.
    * - D11
      - ngspice sets trtol to 1 only in decks with XSPICE devices, so wake_run ran at trtol 7 and
        read the tone's gain 1 dB low; the cross-temperature gains in the README and datasheet

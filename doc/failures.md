@@ -593,6 +593,15 @@ always on the extracted core. The decks' own control is recorded in `doc/converg
     settle at -40 C in 113.5 ns (least gain -7.18 dB) and 120.5 ns (5.36 dB); cold to hot meets
     20 ns (ss_cold code 12 in 18.44 ns, ff_cold code 11 in 11.89 ns), but at ss_cold code 13 takes
     21.72 ns at 105 C, so there is no code of margin above.
+- **settle at ss_cold (settle_margin, D4).** The three attempts at a shorter cold need on this
+  design are those of the crossing entry above. Attempt 1 (twice the vpb diode current while
+  trise is high) brought the need at ss_cold from 6.61 to 4.58 ns and attempt 2 (vpb kicked by
+  charge sharing) to 4.77 ns, in block decks, but both put the hot needs below the code 0 width,
+  so calibration would find code 0 at the hot corners (code_range). Attempt 3, the vb1 slew
+  helper, settled in 14.75 ns at ss_cold in the whole circuit with the 1.75 um timing capacitor
+  (commit 0cf1878), but it moved boost_gate2_error to 8.76 mV at ff_cold and 7.20 mV at ff_hot,
+  and the shorter capacitor moved model_width_c8 below 2.2 ns at four corners. None is kept, and
+  settle at ss_cold is 18.85 ns with the drain keepers, against 16 ns.
 - **gate1 and gate2 at the strobe with the strobe code of each corner.** With the probe slots the
   startup bench runs slot 6 at code 12 at tt, in the nominal run and in every one of the ten
   samples (its bypass ends 2.91 to 3.67 ns before the strobe), where it ran code 11. The bypass
@@ -602,8 +611,9 @@ always on the extracted core. The decks' own control is recorded in `doc/converg
   4 outside 1.5 mV (-0.75 mV nominal), against -2.74 to +0.43 mV with 5 outside at code 11, and
   gate2 reads -6.99 to +4.70 mV with 2 outside 6 mV (-0.32 mV nominal), against -9.35 to
   +2.47 mV. gate2_strobe_mismatch is now a row within 6 mV. The three attempts below
-  were made on this design, in 10 samples at tt with the strobe code of 12 in every sample, and
-  attempt 3 meets both rows and is kept.
+  were made on this design, in 10 samples at tt with the strobe code of 12 in every sample.
+  Attempt 3 met both rows and is kept; with the drain keepers merged in, gate1 has one sample
+  outside (last item).
   - Where the error comes from. We saved the inner nodes of slot 6 in samples 5, 6 and 10 and in
     the nominal run. vpm and vpb are both about 27 mV under their final values during the boost
     (the boost rail's drop). The boost ends 4.6 ns before bypass falls, and vb1 then relaxes on
@@ -657,9 +667,15 @@ always on the extracted core. The decks' own control is recorded in `doc/converg
     boost to be what lets the shorter trial pulses pass, but did not check it on the inner nodes.
     At ss_cold nothing moved: code 12 (12), settle 18.85 (18.85) ns, least gain 13.04 (13.00) dB.
     replica_delta is 61.74 mV at tt, as before to 0.01 mV (it is read in steady state), and
-    replica_sigma 7.28 mV over its 30 samples. The pulse cell is not changed, so the pulse bench's
-    figures are not either, but its load on trise_b still holds a 6 um NMOS for the vb1 dummy,
-    which is now 18 um, with 1.26 um of inverter gates beside it.
+    replica_sigma 7.28 mV over its 30 samples. The pulse bench's load on trise_b now holds the
+    18 um dummy and the cancel's inverter gates in place of a 6 um NMOS, which lengthens code 8 at
+    tt from 2.980 to 2.982 ns; the slot drift is -0.30 to -0.90% over the five corners.
+  - With the drain keepers as well (the merge of both branches), the ten samples at tt read gate1
+    from -1.82 to +1.44 mV with 1 outside (sample 7; +0.17 mV nominal) and gate2 from -4.12 to
+    +5.50 mV, none outside (+1.17 mV nominal). The keepers add ten devices to the startup deck, so
+    the samples draw other values, and with gate1's sigma of about 0.86 mV a set of ten samples
+    will often hold one beyond 1.5 mV. gate1_strobe_mismatch stays pending after these three
+    attempts; gate2_strobe_mismatch is met.
   - Not tried on this design: a longer hold, which would cut the fifth of the boost's offset that
     the main branch leaves, because it brought the code at ff_hot to the edge of code_range
     before. What is left of gate1's spread is the main vb1 diode's threshold, a single 5 um finger
