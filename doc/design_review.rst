@@ -300,9 +300,12 @@ part stands in ``signoff/pending``.
      - medium
      - ``make cpu-table`` prints each bench's run time by corner from the logs of the last
        ``signoff run``, and ``.ci/run`` prints it and its own CPU time from the shell's ``times``.
-       iip3 runs on KLU, replica has a 1 ns step cap and comp a narrower ramp at the same slope,
-       each with the same figures (``doc/failures.md``). The wake, in-use and startup benches still
-       need cuts, and ``ci-cpu`` stands in ``signoff/pending`` until the bound is met.
+       iip3 runs on KLU with a 10 ps cap, replica has a 1 ns step cap, comp a narrower ramp at the
+       same slope, startup KLU with a 5 ns cap, the wake deck's mismatch samples the default
+       reltol and its run ends after the fourth operating slot, each with the same judged figures
+       (``doc/failures.md``, ``doc/convergence.md``). The CI run of 6fd0f42 still took 210.5
+       minutes (eight runs side by side cost 1.2 to 1.7 times the CPU of one alone), so
+       ``ci-cpu`` stands in ``signoff/pending``.
      - ``.ci/run`` on a clean clone: it fails above 150 minutes unless ``signoff/pending`` lists
        ``ci-cpu``, and fails while the line stays once a passing run meets the bound.
        ``tests/test_ci_cpu.py`` holds the table to known run times.

@@ -6,7 +6,8 @@ When Switch rises, a pulse (Trise) shorts the large bias resistors of the LNA an
 the gates charge through a low-impedance path and the amplifier settles inside the slot. The pulse
 width is set by a 4-bit code that the IP finds by itself after reset: a replica of the LNA bias path
 and a StrongARM comparator tell a small SAR whether the drain has settled 15 ns after the slot
-starts.
+starts. Weak keepers hold the gated drains low between slots, so a slot after a long idle starts
+as one after a short off time.
 
 ```
           Lg (off chip, Q=10)  +------------------ core ------------------------+
@@ -29,9 +30,11 @@ every figure at every corner and the integration notes. Its plots come from `mak
 
 ## Results
 
-The figures below come from the CI run of commit 1b2f21d (`bash .ci/run` on a clean clone, which
+The figures below come from the CI run of commit 6fd0f42 (`bash .ci/run` on a clean clone, which
 runs `signoff run` on both configurations), at the typical corner (tt, 1.8 V, 27 C) and over the
-five corners of the locked limits. The core (LNA, buffer and bias switches) is simulated from its
+five corners of the locked limits. That run failed its faults check only, on a planted DAC fault
+that has since been replaced (`doc/failures.md`, Model); no circuit, bench or script that makes a
+figure below has changed since. The core (LNA, buffer and bias switches) is simulated from its
 extracted layout in every bench; the other blocks are schematics (transistor netlists with
 junction areas and estimated wire loads). The last three rows come from the Verilog-A model, the
 RTL and the routed logic. Every unmet row is in `signoff/pending`. The datasheet
@@ -39,23 +42,30 @@ RTL and the routed logic. Every unmet row is in `signoff/pending`. The datasheet
 
 | Figure | Limit | tt | Five corners | Bench |
 |---|---|---|---|---|
-| Gv at 2.44 GHz | at least 10 dB | 14.19 dB | 13.15 (ss_cold) to 15.64 dB (ff_cold) | `ac` |
-| S11, 2.405 to 2.48 GHz | at most -7 dB | -15.50 dB | worst -9.78 dB (ff_hot) | `ac` |
+| Gv at 2.44 GHz | at least 10 dB | 14.18 dB | 13.14 (ss_cold) to 15.64 dB (ff_cold) | `ac` |
+| S11, 2.405 to 2.48 GHz | at most -7 dB | -15.51 dB | worst -9.78 dB (ff_hot) | `ac` |
 | NF, 2.405 to 2.48 GHz | at most 5 dB | 2.90 dB | worst 3.96 dB (ss_hot) | `noise` |
-| IIP3, 2.42 and 2.46 GHz | at least -12 dBm | -4.41 dBm | worst -9.26 dBm (ff_cold) | `iip3` |
+| IIP3, 2.42 and 2.46 GHz | at least -12 dBm | -4.44 dBm | worst -9.27 dBm (ff_cold) | `iip3` |
 | Stability, least mu | at least 1 | 1.32 | least 1.24 (ss_cold) | `stab` |
-| Reference start-up | at most 10 ns | 3.77 ns | 3.03 (ff_cold) to 4.60 ns (ss_hot) | `startup` |
+| Reference start-up | at most 10 ns | 3.77 ns | 3.02 (ff_cold) to 4.61 ns (ss_hot) | `startup` |
+| gate2 against vb2 at the strobe, 10 mismatch samples | within 6 mV | -4.12 to +5.50 mV | tt only | `startup` |
+| gate1 against vb1 at the strobe, 10 mismatch samples | within 1.5 mV | -1.82 to +1.44 mV (missed, 1 of 10) | tt only | `startup` |
 | Comparator offset sigma, 30 samples | at most 3 mV | 1.64 mV | tt only | `comp` |
-| Calibrated code | 1 to 14 | 9 | 3 (ff_hot) to 12 (ss_cold) | `wake` |
-| Wake-up after calibration | at most 20 ns | 12.3 ns | 7.8 (ff_hot) to 19.3 ns (ss_cold) | `wake` |
-| Wake-up, 10 mismatch samples | at most 20 ns | 10.7 to 12.7 ns | tt only, codes 6 to 9 | `wake` |
-| Wake-up at mid code before calibration | reported | 87.7 ns | 7.4 to 120.9 ns | `wake` |
-| Least gain, 20 to 150 ns of the slot | at least 10 dB | 13.89 dB | at least 12.78 dB (ss_cold) | `wake` |
+| Calibrated code | 1 to 14 | 8 | 2 (ff_hot) to 12 (ss_cold) | `wake` |
+| Wake-up after calibration | at most 20 ns | 11.5 ns | 7.8 (ff_hot) to 18.9 ns (ss_cold) | `wake` |
+| Wake-up, margin | at most 16 ns | 11.5 ns | 18.9 ns at ss_cold (missed) | `wake` |
+| Wake-up, 10 mismatch samples | at most 20 ns | 10.2 to 11.9 ns | tt only | `wake` |
+| Wake-up at code 8 before calibration | reported | 16.4 ns | 7.4 to 117.2 ns | `wake` |
+| Least gain, 20 to 150 ns of the slot | at least 10 dB | 14.10 dB | at least 13.04 dB (ss_cold) | `wake` |
 | Average power, four slots | at most 4 mW | 3.80 mW | tt only | `wake` |
-| Supply current with Switch low | at most 10 uA | 0.83 uA | at most 6.43 uA (ff_hot) | `wake` |
+| Supply current with Switch low | at most 10 uA | 0.81 uA | at most 7.30 uA (ff_hot) | `wake` |
+| Wake-up after a long idle | at most 20 ns | 11.5 ns | 7.8 (ff_hot) to 18.9 ns (ss_cold) | `wake_cross` |
+| Least gain after a long idle | at least 10 dB | 14.11 dB | at least 13.04 dB (ss_cold) | `wake_cross` |
+| Wake-up at the other end of -40 to 105 C | at most 20 ns | not run | 18.4 (ss_cold), 11.9 (ff_cold); 114.8 (ss_hot) and 120.9 ns (ff_hot) missed | `wake_cross` |
+| Least gain at the other end of -40 to 105 C | at least 10 dB | not run | 13.32 (ss_cold), 13.78 (ff_cold); -7.41 (ss_hot) and 3.53 dB (ff_hot) missed | `wake_cross` |
 | Model against transistors, Gv at 2.44 GHz | within 0.5 dB | 0.07 dB | 0.06 to 0.08 dB | `model` |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | no corners | `logic` |
-| Flow: violations, setup slack, hold slack | 0, at least 0, at least 0 | 0, 0.89 ns, 0.20 ns | slow and fast Liberty, 5% derate | `flow` |
+| Flow: violations, setup slack, hold slack | 0, at least 0, at least 0 | 0, 1.17 ns, 0.20 ns | slow and fast Liberty, 5% derate | `flow` |
 
 NF is an estimate from `.noise` with the amplifier on, since the circuit is gated and ngspice has
 no periodic noise analysis. The extracted netlist holds no resistance, so M1's gate resistance is
@@ -84,10 +94,18 @@ area and a Cf fringe of 7.25 fF against its 15 fF bound).
 
 ![Core layout](doc/core.png)
 
-Calibration across temperature (`wake_cross`, calibration at one end of -40 to 105 C and operation
-at the other) meets 20 ns from cold to hot (18.0 ns at ss, 11.5 ns at ff) and fails from hot to
-cold (117.2 ns at ss, 121.3 ns at ff), in the same CI run; it is pending with its three attempts in
-`doc/failures.md`. The strong-signal runs (`make wake-strong` on the extracted core,
+The in-use bench (`wake_cross`) calibrates at the corner and then runs single slots from the
+off-state operating point, the state after a long idle: at the same temperature, one code either
+side of the found code, and at the end corners at the other end of -40 to 105 C. Every figure in
+it and in the wake bench is read at `.option trtol=1 reltol=1e-4 klu`, which a ten times tighter
+control moves by 0.05 dB at most (`doc/convergence.md`), and Switch reaches sw_en through the
+routed logic's 0.695 ns (the flow's sw to sw_en path at its slow corner), which the wake bench
+prints (0.84 ns at tt at the analog pin). A slot after a long idle settles as later slots do,
+because keepers hold the gated drains low while the IP is off. A code found cold works hot, but a
+code found hot fails cold (114.8 ns at ss, 120.9 ns at ff, least gain -7.41 and 3.53 dB), because
+the DAC's width is flat over temperature while the need rises from hot to cold; settle_cross,
+gain_cross and the 16 ns margin at ss_cold are pending with their attempts in `doc/failures.md`.
+The strong-signal runs (`make wake-strong` on the extracted core,
 commit 8b57fac, whose circuit is that of 38a298b, not in CI) found code 9 at tt and code 12 at
 ss_cold. Calibrating and operating at -20 dBm, the output settled in 29.1 ns at tt and 66.8 ns at
 ss_cold (least gain 13.78 and 12.53 dB), which misses 20 ns. Calibrating at -20 dBm and operating
@@ -96,18 +114,17 @@ throughout.
 
 The wake bench is the whole circuit: every analog block as transistors, the kit's interface cells
 and clock gate (sky130_fd_sc_hd, transistor netlists), and the logic through d_cosim. A -40 dBm
-tone at 2.44 GHz is applied in every on window. The CI run of 1b2f21d took 26.2 minutes on the
-machine's 8 cores, with nothing else running, and 176.2 minutes of CPU (user) time by `time bash
-.ci/run`, under the 180-minute bound with little to spare. The fifteen wake runs (five corners and
-ten mismatch samples) are about 70% of the benches' run time. A wake run takes 6 minutes of CPU
-on an idle machine and up to 17 minutes of wall time while the other benches share the cores. The
-startup bench runs under a tight error bound in place of a 100 ps step cap, which cut its 15 runs
-from about 67 to 14 minutes.
+tone at 2.44 GHz is applied in the trials and the first two operating slots, where figures read
+it. The CI run of 6fd0f42 took 40.0 minutes on the machine's 8 cores, with nothing else running,
+and 210.5 minutes of CPU (user) time, over the 150-minute bound; `ci-cpu` is in `signoff/pending`.
+The fifteen wake runs (five corners and ten mismatch samples) are 115 of the benches' 202 minutes.
+A wake run at a corner takes about 7 minutes of CPU alone and 12 minutes in CI, where eight runs
+share the cores.
 
 ## Use
 
-The main job, the whole circuit at tt (reset, calibration, four operating slots), prints the code,
-settling time, gain, power and standby current:
+The main job, the whole circuit at tt (reset, a priming slot, calibration, four operating slots),
+prints the code, each trial's verdict, settling time, gain, power and standby current:
 
 ```
 make wake

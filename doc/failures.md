@@ -268,6 +268,12 @@ against the extracted core.
   band. The fault is now the reference drawn 32 um long (a mistyped digit). Every corner gives a
   value, and the row misses at ss_hot (4.69 ns against 4.5 ns) and holds at the other four
   (3.34 to 4.49 ns). The fit's range is listed in signoff/pending.
+- **The 32 um DAC fault stopped the fit at ff_hot once the vb1 boost moved to vpm.** Calibration
+  at ff_hot then finds code 2, and with the longer widths only one code lies in the fitted band
+  there, so the CI run of 6fd0f42 failed its faults check with no value at ff_hot. The fault is
+  now the reference drawn 16 um long: the model bench gives a value at all five corners and the
+  row misses at ff_cold and ff_hot (2.00 and 2.18 ns against 2.2 ns). A reference of 18 um missed
+  at ff_cold only (2.17 ns).
 
 ## Logic and flow
 
@@ -343,6 +349,17 @@ routed block of the stock OpenROAD flow.
   printed a total analysis time of 14.5 s, against 7.7 s for the deck alone, so rusage cannot split
   the CI's CPU time by bench on a loaded machine. The run-time table reads each run's time from
   the start and end of its log instead, which is its CPU time while every run has a core.
+
+- **CI took 210.5 minutes of CPU on a clean clone with every bench in (6fd0f42).** It took
+  40.0 minutes of wall time on 8 cores. The table that `.ci/run` prints puts the fifteen wake runs
+  at 115 of the benches' 202 minutes, the in-use bench at 29, startup at 18 and iip3 at 15. A run
+  costs more CPU when eight run side by side than alone: a wake run at tt took 6.8 minutes alone
+  and 11.7 in CI, the model bench 0.7 and 1.05, startup 1.0 and 1.2, so the estimate of about
+  146 minutes from single runs was short. One more cut was tried on the wake deck: calibration at
+  the default reltol and `option reltol=1e-4` before the operating slots resume. The run took
+  293 s in place of about 407 s, but the least gain read 13.88 dB against 14.10 dB, since
+  ngspice keeps the reltol that the transient started with. Not kept; `ci-cpu` stays in
+  `signoff/pending`.
 
 ## In use
 
