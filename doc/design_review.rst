@@ -303,9 +303,9 @@ part stands in ``signoff/pending``.
        iip3 runs on KLU with a 10 ps cap, replica has a 1 ns step cap, comp a narrower ramp at the
        same slope, startup KLU with a 5 ns cap, the wake deck's mismatch samples the default
        reltol and its run ends after the fourth operating slot, each with the same judged figures
-       (``doc/failures.md``, ``doc/convergence.md``). The CI run of 6fd0f42 still took 210.5
-       minutes (eight runs side by side cost 1.2 to 1.7 times the CPU of one alone), so
-       ``ci-cpu`` stands in ``signoff/pending``.
+       (``doc/failures.md``, ``doc/convergence.md``). The CI runs of 6fd0f42 and 1169af5 still
+       took 210.5 and 216.5 minutes (eight runs side by side cost 1.2 to 1.7 times the CPU of one
+       alone), so ``ci-cpu`` stands in ``signoff/pending``.
      - ``.ci/run`` on a clean clone: it fails above 150 minutes unless ``signoff/pending`` lists
        ``ci-cpu``, and fails while the line stays once a passing run meets the bound.
        ``tests/test_ci_cpu.py`` holds the table to known run times.

@@ -30,11 +30,10 @@ every figure at every corner and the integration notes. Its plots come from `mak
 
 ## Results
 
-The figures below come from the CI run of commit 6fd0f42 (`bash .ci/run` on a clean clone, which
-runs `signoff run` on both configurations), at the typical corner (tt, 1.8 V, 27 C) and over the
-five corners of the locked limits. That run failed its faults check only, on a planted DAC fault
-that has since been replaced (`doc/failures.md`, Model); no circuit, bench or script that makes a
-figure below has changed since. The core (LNA, buffer and bias switches) is simulated from its
+The figures below come from the CI run of commit 1169af5 (`bash .ci/run` on a clean clone, which
+runs `signoff run` on both configurations: SIGNOFF PASS for the core, SIGNOFF OPEN for
+komgatelna), at the typical corner (tt, 1.8 V, 27 C) and over the five corners of the locked
+limits. The CI run of 6fd0f42 gave every figure the same. The core (LNA, buffer and bias switches) is simulated from its
 extracted layout in every bench; the other blocks are schematics (transistor netlists with
 junction areas and estimated wire loads). The last three rows come from the Verilog-A model, the
 RTL and the routed logic. Every unmet row is in `signoff/pending`. The datasheet
@@ -115,9 +114,10 @@ throughout.
 The wake bench is the whole circuit: every analog block as transistors, the kit's interface cells
 and clock gate (sky130_fd_sc_hd, transistor netlists), and the logic through d_cosim. A -40 dBm
 tone at 2.44 GHz is applied in the trials and the first two operating slots, where figures read
-it. The CI run of 6fd0f42 took 40.0 minutes on the machine's 8 cores, with nothing else running,
-and 210.5 minutes of CPU (user) time, over the 150-minute bound; `ci-cpu` is in `signoff/pending`.
-The fifteen wake runs (five corners and ten mismatch samples) are 115 of the benches' 202 minutes.
+it. The CI run of 1169af5 took 42.0 minutes on the machine's 8 cores, with nothing else running,
+and 216.5 minutes of CPU (user) time, over the 150-minute bound (210.5 minutes for 6fd0f42);
+`ci-cpu` is in `signoff/pending`. The fifteen wake runs (five corners and ten mismatch samples) are
+106 of the benches' 208 minutes.
 A wake run at a corner takes about 7 minutes of CPU alone and 12 minutes in CI, where eight runs
 share the cores.
 

@@ -359,7 +359,8 @@ routed block of the stock OpenROAD flow.
   the default reltol and `option reltol=1e-4` before the operating slots resume. The run took
   293 s in place of about 407 s, but the least gain read 13.88 dB against 14.10 dB, since
   ngspice keeps the reltol that the transient started with. Not kept; `ci-cpu` stays in
-  `signoff/pending`.
+  `signoff/pending`. The CI run of 1169af5, with the DAC fault replaced and nothing else that
+  simulates changed, gave the same figures in 42.0 minutes and 216.5 minutes of CPU.
 
 ## In use
 
