@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= 8
 
 .PHONY: all rtl model model-sweep flow logic cal-records gmid layout layout-plot test unit \
-  signoff wake wake-strong crossings datasheet pending cpu-table clean
+  signoff wake wake-strong wake-mismatch-cold crossings datasheet pending cpu-table clean
 
 all: rtl
 
@@ -106,6 +106,13 @@ wake-strong: rtl layout
 	  -j $(CORES) --out $(STRONG_OUT)/wake-strong
 	-signoff sim $(CONFIG) wake --corner tt,ss_cold --samples 0 --at emf_cal=63.2m \
 	  -j $(CORES) --out $(STRONG_OUT)/wake-strong-cal
+
+# MISMATCH AT SS_COLD, RECORDED IN THE README
+# the whole circuit in eight fixed-seed mismatch samples at ss_cold (char/mismatch_cold.toml), the
+# nominal run beside them
+wake-mismatch-cold: rtl layout
+	signoff sim char/mismatch_cold.toml wake --corner ss_cold --samples 8 -j $(CORES) \
+	  --out $(BUILD)/wake-mismatch-cold
 
 # CROSSINGS, RECORDED IN DOC/CROSSINGS.MD
 # each block's shortest bench at the corners of char/crossings.toml, outside CI

@@ -28,6 +28,12 @@ ROWS = [
     ("gain_idle", "Least gain after a long idle, 20 to 150 ns of that slot"),
     ("settle_cross", "Wake-up at the other end of -40 to 105 C with the code found at the corner"),
     ("gain_cross", "Least gain at the other end of -40 to 105 C, 20 to 150 ns of that slot"),
+    ("settle_supply", "Wake-up at the other end of 1.71 to 1.89 V with the code found at the "
+                      "corner, later of two slots"),
+    ("gain_supply", "Least gain at the other end of 1.71 to 1.89 V, 20 to 150 ns of those slots"),
+    ("settle_supply_hot", "Wake-up at 105 C and 1.71 V with the code found at 105 C and 1.89 V, "
+                          "later of two slots"),
+    ("gain_supply_hot", "Least gain at 105 C and 1.71 V with the code found at 105 C and 1.89 V"),
     ("code_range", "Calibrated code"),
     ("power", "Average power over four slots"),
     ("standby", "Supply current with Switch low, clock running"),
@@ -157,11 +163,25 @@ def row_cells(name, row, corners, values, report):
         return cells, kinds
 
     for corner in row.get("corners", corners):
+        where = conditions_of(name, row, corner, found)
+        cells[corner] = cell(row, [found[where]])
+        kinds.add(netlist_kind(report, bench, where.replace(" ", "_").replace("=", "_")))
+    return cells, kinds
+
+
+def conditions_of(name, row, corner, found):
+    """The report's name of the one run of a row at a corner: the corner, or with the row's at
+    conditions the corner followed by them (tt temp=105.0 vdd=1.89), whose value goes in the
+    corner's column."""
+    if not row.get("at"):
         if corner not in found:
             raise TableError(f"{name}: no value at {corner} in the report")
-        cells[corner] = cell(row, [found[corner]])
-        kinds.add(netlist_kind(report, bench, corner))
-    return cells, kinds
+        return corner
+    runs = [where for where in found if where.startswith(f"{corner} ")]
+    if len(runs) != 1:
+        raise TableError(f"{name}: {len(runs)} runs at {corner} with its conditions in the "
+                         f"report, expected one")
+    return runs[0]
 
 
 def table(report, config, commit, rows=ROWS):

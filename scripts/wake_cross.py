@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""In-use bench: calibration at the corner, then single slots from the off-state operating point
-with the found code, at the corner's temperature and at the other end of the range."""
+"""In-use bench: calibration at the corner, then slots from the off-state operating point with the
+found code, at the corner's temperature, at the other end of the temperature range and at the other
+end of the supply range."""
 
 import os
 import pathlib
@@ -17,6 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CAL_DECK = ROOT / "benches" / "wake.sp"
 RUN_DECK = ROOT / "benches" / "wake_run.sp"
 ENDS_C = (-40.0, 105.0)
+ENDS_V = (1.71, 1.89)
 # the priming slot, four trials, a fifth for code 0, and cal_done inside the last; no figure
 # reads the tone after a trial's decision, so the calibration run carries no more of it, and it
 # stops once cal_done is high
@@ -43,6 +45,39 @@ def other_end(temp):
     if value == ENDS_C[1]:
         return ENDS_C[0]
     raise MeasureError(f"{value:g} C is not an end of the temperature range")
+
+
+def other_supply(vdd):
+    """The other end of the supply range; only the two ends have one."""
+    try:
+        value = float(vdd)
+    except (TypeError, ValueError):
+        raise MeasureError(f"supply {vdd!r} is not a number")
+    for end, other in zip(ENDS_V, reversed(ENDS_V)):
+        if abs(value - end) < 1e-6:
+            return other
+    return None
+
+
+SUPPLY_LINE = {name: re.compile(rf"^\.param {name}=\S+$", re.MULTILINE) for name in ("vdd", "vdig")}
+
+
+def supply_header(header, folder, vdd):
+    """A copy of the corner's header in folder with vdd and vdig both set to vdd, as the supply
+    after it has moved; exactly one line must set each."""
+    try:
+        text = pathlib.Path(header).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {header}: {error}") from None
+    for name, line in SUPPLY_LINE.items():
+        text, count = line.subn(f".param {name}={vdd:g}", text)
+        if count != 1:
+            raise MeasureError(f"{header}: {count} lines set .param {name}, expected one")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text(text)
+    return path
 
 
 def subcircuits(text):
@@ -154,15 +189,18 @@ def read_onstate(path):
         raise MeasureError(f"{path}: no rf_on value") from None
 
 
-def slot_figures(table, params, rf_on):
-    """Figures of the first whole slot of a run: settle, least gain, the guarded trise width,
-    the sw to sw_en delay, and the output's mean over the tone period at OFFSET_AT_NS against the
-    on-state operating point."""
+def slot_figures(table, params, rf_on, count=1):
+    """Figures of each of the first count whole slots of a run, as a list: settle, least gain, the
+    guarded trise width, the sw to sw_en delay, and the output's mean over the tone period at
+    OFFSET_AT_NS against the on-state operating point."""
+    pairs = slots(table["time"], table["sw"], params["vdig"] / 2)
+    if len(pairs) < count:
+        raise MeasureError(f"{len(pairs)} whole slots in the operating run, expected {count}")
+    return [one_slot(table, params, rf_on, rise, fall) for rise, fall in pairs[:count]]
+
+
+def one_slot(table, params, rf_on, rise, fall):
     time = table["time"]
-    pairs = slots(time, table["sw"], params["vdig"] / 2)
-    if not pairs:
-        raise MeasureError("no whole slot in the operating run")
-    rise, fall = pairs[0]
     output = table["rf_out"]
     start = rise + OFFSET_AT_NS * 1e-9
     _, means, _ = per_period(time, output, start, start + 1.001 / 2.44e9)
@@ -181,22 +219,39 @@ def tagged(name, tag):
     return f"{stem}_{tag}_{unit}"
 
 
-def run_slot(folder, header, netlist, given, code, temp, corner_temp, gain=True):
-    """One slot from the off-state operating point at code and temp (None keeps the corner's);
-    without gain the run keeps the default reltol and its gain is not returned."""
+def run_slots(folder, header, netlist, given, code, temp, corner_temp, gain=True, count=1):
+    """count slots on the 500 ns grid, the first from the off-state operating point, at code and
+    temp (None keeps the corner's); without gain the run keeps the default reltol and no gain is
+    returned."""
     if not 0 <= code <= 15:
         raise MeasureError(f"code {code} has no DAC setting")
-    text = compose(RUN_DECK, header, netlist, {"code": code}, temp, given)
+    text = compose(RUN_DECK, header, netlist, {"code": code, "slots": count}, temp, given)
     simulate(folder, "run.sp", text if gain else loose_control(text),
              corner_temp if temp is None else temp)
-    figures = slot_figures(read_table(folder / "run.txt"), read_params(folder / "params.txt"),
-                           read_onstate(folder / "onstate.txt"))
+    each = slot_figures(read_table(folder / "run.txt"), read_params(folder / "params.txt"),
+                        read_onstate(folder / "onstate.txt"), count)
     if not gain:
-        del figures["gain_db"]
-    return figures
+        for figures in each:
+            del figures["gain_db"]
+    return each
 
 
-def in_use(folder, header, netlist, temp_cal):
+def run_slot(folder, header, netlist, given, code, temp, corner_temp, gain=True):
+    """One slot from the off-state operating point."""
+    return run_slots(folder, header, netlist, given, code, temp, corner_temp, gain)[0]
+
+
+def supply_figures(first, second):
+    """The later settle and the least gain of the two slots at the other supply, then each
+    slot's settle and the guarded width."""
+    return [("settle_supply_ns", max(first["settle_ns"], second["settle_ns"])),
+            ("gain_supply_db", min(first["gain_db"], second["gain_db"])),
+            ("settle_supply_first_ns", first["settle_ns"]),
+            ("settle_supply_second_ns", second["settle_ns"]),
+            ("trise_supply_ns", first["trise_ns"])]
+
+
+def in_use(folder, header, netlist, temp_cal, vdd_cal=None):
     """Every figure of the in-use bench, as an ordered list of (name, value)."""
     try:
         given = subcircuits(pathlib.Path(netlist).read_text())
@@ -219,9 +274,22 @@ def in_use(folder, header, netlist, temp_cal):
         cross = run_slot(folder / "cross", header, netlist, given, code, temp_cross, temp_cal)
         figures += [(tagged(name, "cross"), value) for name, value in cross.items()]
 
+    # OTHER END OF THE SUPPLY RANGE
+    # vdd and vdig move together after calibration; the first slot starts from the off-state
+    # operating point at the new supply and the second follows it on the grid
+    vdd_other = other_supply(vdd_cal) if vdd_cal is not None else None
+    if vdd_other is not None:
+        supply = folder / "supply"
+        moved = supply_header(header, supply, vdd_other)
+        first, second = run_slots(supply, moved, netlist, given, code, None, temp_cal, count=2)
+        figures += [("vdd_supply", vdd_other)] + supply_figures(first, second)
+
     # NEIGHBOUR CODES AT THE OPERATING TEMPERATURE
     # the crossing's temperature where there is one, since the temperature law sets the margin
+    # a code at the end of the DAC's range has no neighbour beyond it
     for tag, neighbour in (("lo", code - 1), ("hi", code + 1)):
+        if not 0 <= neighbour <= 15:
+            continue
         slot = run_slot(folder / tag, header, netlist, given, neighbour, temp_cross, temp_cal,
                         gain=False)
         figures.append((f"code_{tag}", neighbour))
@@ -236,11 +304,12 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         temp_cal = float(os.environ["SIGNOFF_TEMP"])
+        vdd_cal = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         print(f"wake_cross: signoff's environment is incomplete ({error})", file=sys.stderr)
         return 1
     try:
-        figures = in_use(folder, header, netlist, temp_cal)
+        figures = in_use(folder, header, netlist, temp_cal, vdd_cal)
     except MeasureError as error:
         print(f"wake_cross: {error}", file=sys.stderr)
         return 1

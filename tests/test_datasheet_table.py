@@ -49,6 +49,33 @@ def test_cells_limits_and_netlists(report):
     assert row_of(block, "Offset")[8] == "schematic"
 
 
+def add_supply_rows(folder):
+    """settle_supply_hot at tt under its conditions, and the run folder that gives its netlist."""
+    with open(folder / "spec" / "values.csv", "a") as handle:
+        handle.write("settle_supply_hot,tt temp=105.0 vdd=1.89 vdig=1.89,50.0,ns,schematic\n")
+        handle.write("settle_supply_hot,ss_cold,9.0,ns,schematic\n")
+    run = folder / "spec" / "wake_cross" / "tt_temp_105.0_vdd_1.89_vdig_1.89"
+    run.mkdir(parents=True)
+    shutil.copy(folder / "spec" / "ac" / "tt" / "cells.spice", run / "cells.spice")
+    report = folder / "report.json"
+    report.write_text(report.read_text().replace('"spec.gv"', '"spec.settle_supply_hot": 50.0, "spec.gv"', 1))
+
+
+def test_a_row_with_conditions_fills_its_corner(report):
+    add_supply_rows(report)
+    block = datasheet_table.table(report, CONFIG, "abc1234", [("settle_supply_hot", "Supply")])
+    # the tt column holds the run at 105 C and 1.89 V; the plain ss_cold value is not the row's
+    assert row_of(block, "Supply")[3:8] == ["50 (missed)", "-", "-", "-", "-"]
+    assert row_of(block, "Supply")[8:] == ["extracted", "`wake_cross`"]
+
+
+def test_a_row_with_conditions_needs_its_run(report):
+    add_supply_rows(report)
+    edit_values(report, lambda line: "temp=105.0" not in line)
+    with pytest.raises(TableError, match="0 runs at tt"):
+        datasheet_table.table(report, CONFIG, "abc1234", [("settle_supply_hot", "Supply")])
+
+
 def test_value_order_does_not_matter(report):
     before = datasheet_table.table(report, CONFIG, "abc1234", ROWS)
     path = report / "spec" / "values.csv"

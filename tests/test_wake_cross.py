@@ -29,6 +29,38 @@ def test_other_end_refuses_a_middle_or_garbled_temperature(temp):
         wc.other_end(temp)
 
 
+# SUPPLY ENDS
+def test_other_supply_both_ways():
+    assert wc.other_supply(1.71) == 1.89
+    assert wc.other_supply("1.89") == 1.71
+    assert wc.other_supply(1.8) is None
+
+
+def test_other_supply_refuses_a_garbled_supply():
+    with pytest.raises(sm.MeasureError):
+        wc.other_supply("high")
+
+
+def test_supply_header_moves_both_supplies(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text(".temp 105\n.param vdd=1.89\n.param vdig=1.89\n.param vddx=2\n")
+    moved = wc.supply_header(header, tmp_path / "supply", 1.71)
+    lines = moved.read_text().splitlines()
+    assert moved.parent == tmp_path / "supply"
+    assert lines == [".temp 105", ".param vdd=1.71", ".param vdig=1.71", ".param vddx=2"]
+    assert "1.89" in header.read_text()
+
+
+@pytest.mark.parametrize("text", [".param vdd=1.89\n", ".param vdd=1.89\n.param vdig=1.89\n.param vdig=1.8\n"])
+def test_supply_header_needs_exactly_one_line_for_each_supply(tmp_path, text):
+    header = tmp_path / "corner.spice"
+    header.write_text(text)
+    with pytest.raises(sm.MeasureError):
+        wc.supply_header(header, tmp_path / "supply", 1.71)
+    with pytest.raises(sm.MeasureError):
+        wc.supply_header(tmp_path / "absent.spice", tmp_path / "supply", 1.71)
+
+
 # DECK COMPOSITION
 def template(tmp_path, body):
     path = tmp_path / "bench.sp"
@@ -160,7 +192,7 @@ def slot_table(offset=0.1, tau=5e-9, amp=0.02, width=6e-9, delay=1.3e-9, final=0
 @pytest.mark.parametrize("offset", [0.1, -0.1])
 def test_slot_figures_known_answers(offset):
     params = {"vdd": VDIG, "vdig": VDIG, "emf": 0.02}
-    figures = wc.slot_figures(slot_table(offset=offset, tau=5e-9), params, rf_on=0.79)
+    figures, = wc.slot_figures(slot_table(offset=offset, tau=5e-9), params, rf_on=0.79)
     assert figures["settle_ns"] == pytest.approx(5 * np.log(0.1 / sm.MEAN_TOL_V), abs=0.5)
     assert figures["gain_db"] == pytest.approx(20 * np.log10(2), abs=0.05)
     assert figures["trise_ns"] == pytest.approx(6.0, abs=0.05)
@@ -170,12 +202,41 @@ def test_slot_figures_known_answers(offset):
     assert figures["offset_mv"] == pytest.approx(expected, abs=0.3)
 
 
+def two_slots(first, second):
+    """Two slot tables on the 500 ns grid, the second shifted by 500 ns."""
+    shifted = {name: values for name, values in second.items()}
+    shifted["time"] = second["time"] + 500e-9
+    return {name: np.concatenate([first[name], shifted[name]]) for name in first}
+
+
+def test_slot_figures_of_two_slots_in_their_order():
+    params = {"vdd": VDIG, "vdig": VDIG, "emf": 0.02}
+    table = two_slots(slot_table(offset=0.1, tau=8e-9), slot_table(offset=0.1, tau=3e-9, width=4e-9))
+    first, second = wc.slot_figures(table, params, 0.8, count=2)
+    assert first["settle_ns"] == pytest.approx(8 * np.log(0.1 / sm.MEAN_TOL_V), abs=0.5)
+    assert second["settle_ns"] == pytest.approx(3 * np.log(0.1 / sm.MEAN_TOL_V), abs=0.5)
+    assert (first["trise_ns"], second["trise_ns"]) == pytest.approx((6.0, 4.0), abs=0.05)
+    with pytest.raises(sm.MeasureError):
+        wc.slot_figures(table, params, 0.8, count=3)
+
+
 def test_slot_figures_need_a_whole_slot():
     table = slot_table()
     cut = table["time"] < 100e-9
     with pytest.raises(sm.MeasureError):
         wc.slot_figures({name: values[cut] for name, values in table.items()},
                         {"vdd": VDIG, "vdig": VDIG, "emf": 0.02}, 0.8)
+
+
+def test_supply_figures_take_the_worse_slot_in_either_order():
+    early = {"settle_ns": 9.0, "gain_db": 13.5, "trise_ns": 3.3}
+    late = {"settle_ns": 41.0, "gain_db": 11.0, "trise_ns": 3.2}
+    for first, second in ((early, late), (late, early)):
+        figures = dict(wc.supply_figures(first, second))
+        assert (figures["settle_supply_ns"], figures["gain_supply_db"]) == (41.0, 11.0)
+        assert figures["settle_supply_first_ns"] == first["settle_ns"]
+        assert figures["settle_supply_second_ns"] == second["settle_ns"]
+        assert figures["trise_supply_ns"] == first["trise_ns"]
 
 
 # THE RUNS OF THE BENCH
@@ -197,18 +258,27 @@ def recorded_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(wc, "read_params", lambda path: {"vdig": VDIG})
     monkeypatch.setattr(wc, "read_onstate", lambda path: 0.37)
     monkeypatch.setattr(wc, "calibration_figures", lambda table, vdig: (9, 0, [("code", 9)]))
-    monkeypatch.setattr(wc, "slot_figures", lambda table, params, rf_on: {
-        "settle_ns": 12.0, "gain_db": 13.0, "trise_ns": 5.0, "sw_en_delay_ns": 1.3,
-        "offset_mv": -2.0})
+    # each run's slots settle later and read less gain than the one before
+    def slot_figures(table, params, rf_on, count=1):
+        return [{"settle_ns": 12.0 + index, "gain_db": 13.0 - index, "trise_ns": 5.0,
+                 "sw_en_delay_ns": 1.3, "offset_mv": -2.0} for index in range(count)]
+
+    monkeypatch.setattr(wc, "slot_figures", slot_figures)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.89\n.param vdig=1.89\n")
     return tmp_path, netlist, runs
 
 
 def test_runs_at_an_end_corner(recorded_runs):
     folder, netlist, runs = recorded_runs
-    figures = dict(wc.in_use(folder, "h", netlist, 105.0))
+    figures = dict(wc.in_use(folder, folder / "header.spice", netlist, 105.0, 1.89))
     assert runs == [("cal", None, None, 105.0, False), ("idle", 9, None, 105.0, True),
-                    ("cross", 9, -40.0, -40.0, True), ("lo", 8, -40.0, -40.0, False),
-                    ("hi", 10, -40.0, -40.0, False)]
+                    ("cross", 9, -40.0, -40.0, True), ("supply", 9, None, 105.0, True),
+                    ("lo", 8, -40.0, -40.0, False), ("hi", 10, -40.0, -40.0, False)]
+    assert ".param vdd=1.71" in (folder / "supply" / "header.spice").read_text()
+    # the worse of the two slots at the other supply
+    assert (figures["vdd_supply"], figures["settle_supply_ns"], figures["gain_supply_db"]) == (1.71, 13.0, 12.0)
+    assert (figures["settle_supply_first_ns"], figures["settle_supply_second_ns"]) == (12.0, 13.0)
     for name in ("settle_idle_ns", "gain_idle_db", "offset_idle_mv", "trise_idle_ns",
                  "settle_cross_ns", "gain_cross_db", "offset_cross_mv", "trise_cross_ns",
                  "sw_en_delay_cross_ns", "trise_lo_ns", "settle_lo_ns", "trise_hi_ns",
@@ -219,11 +289,24 @@ def test_runs_at_an_end_corner(recorded_runs):
 
 def test_runs_at_tt(recorded_runs):
     folder, netlist, runs = recorded_runs
-    figures = dict(wc.in_use(folder, "h", netlist, 27.0))
+    figures = dict(wc.in_use(folder, "h", netlist, 27.0, 1.8))
     assert runs == [("cal", None, None, 27.0, False), ("idle", 9, None, 27.0, True),
                     ("lo", 8, None, 27.0, False), ("hi", 10, None, 27.0, False)]
     assert "settle_cross_ns" not in figures and "temp_cross" not in figures
+    assert "settle_supply_ns" not in figures
     assert "gain_lo_db" not in figures and "gain_idle_db" in figures
+
+
+@pytest.mark.parametrize("code, kept", [(0, ("hi", 1)), (15, ("lo", 14))])
+def test_a_code_at_the_end_of_the_range_has_one_neighbour(recorded_runs, monkeypatch, code, kept):
+    folder, netlist, runs = recorded_runs
+    monkeypatch.setattr(wc, "calibration_figures", lambda table, vdig: (code, 0, [("code", code)]))
+    figures = dict(wc.in_use(folder, folder / "header.spice", netlist, 105.0, 1.89))
+    tag, neighbour = kept
+    assert [run[:2] for run in runs if run[0] in ("lo", "hi")] == [(tag, neighbour)]
+    assert figures[f"code_{tag}"] == neighbour
+    other = "lo" if tag == "hi" else "hi"
+    assert f"code_{other}" not in figures and f"settle_{other}_ns" not in figures
 
 
 def test_calibration_run_has_no_tone_after_its_decisions():

@@ -150,6 +150,7 @@ Runs kept out of CI, with their results recorded here or in `doc/`:
 |---|---|
 | `make layout` | draws the core into `build/layout/core.gds` (`layout-plot` also writes `doc/core.png`) |
 | `make wake-strong` | the wake bench at -20 dBm at tt and ss_cold, then calibration at -20 dBm and operation at -40 dBm |
+| `make wake-mismatch-cold` | the wake bench in eight fixed-seed mismatch samples at ss_cold, calibration included (`char/mismatch_cold.toml`); it exits non-zero while a row that it prints is missed, settle_margin at ss_cold among them |
 | `make crossings` | each block's shortest bench at four crossing corners (`doc/crossings.md`) |
 | `make gmid` | the gm/ID curves (`doc/gmid.png`) |
 | `make model-sweep` | the model fitted at the five corners, settling at all 16 codes (`doc/model_records.md`, `doc/model_sweep.png`) |
