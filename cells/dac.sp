@@ -1,5 +1,8 @@
 .subckt dac en en_b code0 code1 code2 code3 guard starve vdd vss
 * Every PMOS has L = 0.2, because at 0.15 an off device leaks about 90 nA/um at ff, 105 C.
+* ngspice draws mismatch in instance order, and the startup bench places this block ahead of the
+* bias, so a device added here would re-draw the bias in every mismatch sample there. A change
+* keeps the number, kind and order of the devices.
 
 * REFERENCE
 * The unit current is (vdd - Vgs)/R with the diode near its zero-TC point (Vov about 0.3 V),
@@ -26,25 +29,32 @@ xd8 nbias nbias ndio vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xd9 nbias nbias ndio vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GUARD
-* six more diode units take 3/8 of the reference, so every branch drops to about 5/8 and
-* the width grows by about 1.5
-xgsw ngd guard vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.32 as=2.9 pd=21.16 ps=26.45
-xg0 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg1 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg3 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg4 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg5 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Six diodes of four unit fingers take about two thirds of the reference, so every unit runs at
+* about 0.32 of its current, and the guard branch below adds six units. The guarded current is
+* then about 0.32 (22 - code) units against 16 - code without the guard: the pulse grows about
+* 2 times at code 0, 1.7 times at code 8 and not at all at code 13. The hot corners calibrate
+* near code 0, where the need rises most when the supply falls and after a long idle, and get
+* over a nanosecond of margin there. The cold ones calibrate near the top, where one code step
+* is up to a third of the width and a longer pulse only delays the opening of the switches.
+xgsw ngd guard vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=5.8 as=6.38 pd=52.9 ps=58.19
+xg0 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xg1 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xg2 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xg3 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xg4 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xg5 nbias nbias ngd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * START-UP KICK
 * The en edge lifts nbias close to its final value, so the unit current settles in about 1 ns
-* instead of 3 ns through the reference resistor. The guard lowers the final nbias by 40 mV,
-* so the trim part of the kick is switched off with it to keep the ratio at low codes.
+* instead of 3 ns through the reference resistor. It is sized for the code without the guard;
+* the guard lowers the final nbias by 100 mV, so the guarded start overshoots a little.
 xkick en nbias sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-xkickt en kick_trim sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
-xkicksw kick_trim guard_b nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xign guard_b guard vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xigp guard_b guard vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkickt en nbias sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+
+* GUARD BRANCH, SIX UNIT FINGERS
+xug starve nbias ng vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=6 ad=0.87 as=1.16 pd=6.87 ps=9.16
+xsg ng guard vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=6 ad=1.45 as=1.74 pd=12.9 ps=15.48
+xpg ng guard vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OFF STATE
 * The clamp on nbias is weak and long because en_b falls after the kick arrives.
@@ -105,6 +115,6 @@ xu36 starve nbias n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xu37 starve nbias n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
-cwbias nbias vss 5f   $ bias line along the unit row
+cwbias nbias vss 6f   $ bias line along the unit row
 cwstarve starve vss 3f
 .ends dac

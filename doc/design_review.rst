@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through it and reported only faults that they could show. A second review later
 added three cases (S1 to S3), the review of the first whole circuit seventeen (C1 to C17), and the
 review of the corners and the core seventeen more (D1 to D17), of which D5, D13, D14 and D17 belong
-to the gain step and are not in this table yet. Each row gives the failing case, its severity, the fix as built and
+to the gain step and are not in this table yet. Three cases found in use since (U1 to U3) close the table. Each row gives the failing case, its severity, the fix as built and
 the test or run that covers it. Where the covering part is not built yet, the row says so and the
 part stands in ``signoff/pending``.
 
@@ -283,7 +283,7 @@ part stands in ``signoff/pending``.
        attempts at a shorter cold need (a doubled vpb diode current, a charge-sharing kick of
        vpb, the vb1 slew helper) each broke another row (``doc/failures.md``, Open); the slew
        helper reached 14.75 ns at ss_cold but moved boost_gate2_error to 8.76 mV at ff_cold.
-       settle is 18.85 ns at ss_cold with the drain keepers.
+       settle is 16.39 ns at ss_cold with the guard that adds nothing from code 13 up (U2).
      - ``wake`` at every corner (rows ``settle``, ``settle_margin`` and ``settle_stretch``).
    * - D6
      - ``make wake``, the README's main command, stopped on a fresh clone with "layout of core:
@@ -337,8 +337,8 @@ part stands in ``signoff/pending``.
      - low
      - Each change states its cost in both (``doc/failures.md``). The drain keepers and rail
        pull-ups moved replica_delta by under 0.02 mV and power at tt from 3.785 to 3.780 mW; the
-       vb1 boost on vpm added 15 uW. Power at tt is 3.801 mW with both, 1.2 uW over the 3.8 mW
-       budget, and ``signoff/pending`` lists it (``power-budget``). replica_delta reads 42.94 mV
+       vb1 boost on vpm added 15 uW and the guard of U1 13 uW. Power at tt is 3.814 mW, 14 uW
+       over the 3.8 mW budget, and ``signoff/pending`` lists it (``power-budget``). replica_delta reads 42.94 mV
        at ss_cold.
      - Rows ``power`` and ``replica_delta``.
    * - D11
@@ -383,3 +383,18 @@ part stands in ``signoff/pending``.
        code 8); the logic bench case whose pass model holds pass low through slot 1 only
        (``tests/test_logic_bench.py``); ``wake`` prints each trial's code and verdict and the
        priming slot's width.
+   * - U1
+     - A code found at 105 C and 1.89 V failed at 1.71 V (ff_hot 61.1 ns).
+     - high
+     - The guard lengthens the low codes about 2 times.
+     - ``wake_cross`` rows ``settle_supply``, ``settle_supply_hot``.
+   * - U2
+     - At ss_cold a mismatch sample one code high settled in 22.1 ns.
+     - medium
+     - The guard adds nothing from code 13 up.
+     - ``make wake-mismatch-cold``; row ``settle_code_hi_cold``.
+   * - U3
+     - The datasheet did not say how much cooling a calibrated code takes.
+     - low
+     - Reset after any fall in die temperature.
+     - The datasheet's start-up sequence and Temperature note.

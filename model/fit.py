@@ -22,6 +22,8 @@ F_RF = 2.44e9
 OMEGA = 2 * math.pi * F_RF
 T_STROBE = 15e-9
 WIDTH_CODES = (0, 4, 8, 12, 15)
+GUARD_CODES = (0, 8, 13)
+GUARD_UNITS = 6                      # unit fingers that the guard adds to the DAC
 OPENING_CODES = tuple(range(15))
 OPEN_SETTLE = 0.3e-9                 # drain read this long after bypass falls, past its kick
 OPEN_BAND = (10e-3, 0.7)             # drain errors fitted: above the boost offset, below the tanh knee
@@ -489,6 +491,20 @@ def width_law(widths):
     return w_min, w_code, float(np.max(np.abs(fit / values - 1)))
 
 
+def guard_law(widths, w_min, w_code):
+    """guard_scale of the guarded width w_min + w_code / (guard_scale (16 - code + GUARD_UNITS)),
+    least squares on the currents that the widths give, and the worst relative width error."""
+    codes = np.array(sorted(widths))
+    values = np.array([widths[code] for code in codes])
+    if np.any(values <= w_min):
+        raise FitError("a guarded width is no longer than the fixed part of the DAC law")
+    units = 16 - codes + GUARD_UNITS
+    currents = w_code / (values - w_min)
+    scale = float(np.dot(currents, units) / np.dot(units, units))
+    fit = w_min + w_code / (scale * units)
+    return scale, float(np.max(np.abs(fit / values - 1)))
+
+
 def cubic_term(folder, params):
     """i = gm (v + a3 v^3) around the bias, from M1's transfer curve."""
     try:
@@ -547,7 +563,8 @@ def extract(small, op, wires, lg, c_wire_drain):
 def model_card(params, corner):
     order = ["lg", "c_in", "c_pad", "gm", "a3", "gds", "c_gs", "c_gd", "c_f", "c_d", "r_l", "r_b1",
              "r_cmp", "c_cmp", "c_c2", "c_g2", "r_b2", "g_on1", "g_on2", "a_f", "r_out", "c_out", "vb1", "vd", "vout",
-             "delta", "gm_rl", "w_min", "w_code", "guard_ratio", "hold", "tau_fast", "t_lag", "tau_slow"]
+             "delta", "gm_rl", "w_min", "w_code", "guard_scale", "guard_units", "hold", "tau_fast", "t_lag",
+             "tau_slow"]
     lines = [f"* komgatelna model parameters fitted at {corner}", ".model komgatelna komgatelna_model"]
     lines += [f"+ {name}={params[name]:.6g}" for name in order]
     return "\n".join(lines) + "\n"
@@ -667,12 +684,14 @@ def main():
                               ("hg_re", "hf_re", "zp_re")))
         params = extract(small, op, wiring(netlist_text), lg, c_wire_drain)
         params["a3"] = cubic_term(folder, params)
-        codes = [(code, 0) for code in WIDTH_CODES] + [(8, 1)]
+        codes = [(code, 0) for code in WIDTH_CODES] + [(code, 1) for code in GUARD_CODES]
         found = simulate(folder, "width.sp", width_deck(header, netlist, codes),
                          [f"width_c{code}{'_guard' if guard else ''}" for code, guard in codes])
         widths = {code: found[f"width_c{code}"] for code in WIDTH_CODES}
         params["w_min"], params["w_code"], law_error = width_law(widths)
-        params["guard_ratio"] = found["width_c8_guard"] / found["width_c8"]
+        guarded = {code: found[f"width_c{code}_guard"] for code in GUARD_CODES}
+        params["guard_scale"], guard_error = guard_law(guarded, params["w_min"], params["w_code"])
+        params["guard_units"] = GUARD_UNITS
         params["hold"] = found["hold_c8"]
         simulate(folder, "opening.sp", opening_deck(header, netlist, OPENING_CODES))
         points, decays = opening_points(folder, OPENING_CODES, supply, params)
@@ -697,7 +716,8 @@ def main():
     print(f"width_c8_ns = {width_8 * 1e9:.4g}")
     print(f"width_c8_block_ns = {widths[8] * 1e9:.4g}")
     print(f"width_law_err_pct = {law_error * 100:.3g}")
-    print(f"guard_ratio = {params['guard_ratio']:.4g}")
+    print(f"guard_scale = {params['guard_scale']:.4g}")
+    print(f"guard_law_err_pct = {guard_error * 100:.3g}")
     print(f"hold_ns = {params['hold'] * 1e9:.4g}")
     print(f"tau_fast_ns = {params['tau_fast'] * 1e9:.4g}")
     print(f"t_lag_ns = {params['t_lag'] * 1e9:.4g}")

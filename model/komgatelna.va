@@ -65,7 +65,8 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
     parameter real gm_rl = 5.037 from (0:inf);         // drain error over gate error
     parameter real w_min = 1.033e-10 from [0:inf);     // trise width law against code
     parameter real w_code = 2.327e-08 from [0:inf);
-    parameter real guard_ratio = 1.52 from (0:inf);
+    parameter real guard_scale = 0.32 from (0:inf);     // unit current with the guard over without
+    parameter real guard_units = 6 from [0:inf);        // unit fingers that the guard adds
     parameter real hold = 4.696e-09 from [0:inf);      // bypass after trise falls
     parameter real tau_fast = 5.302e-10 from (0:inf); // while the switches are closed, after t_lag
     parameter real t_lag = 5.568e-09 from [0:inf);     // boost charging the gates
@@ -113,7 +114,9 @@ module komgatelna_model(rf_in, rf_out, sw_en, rep_en, strobe, code0, code1, code
         I(age, vss) <+ 1e-9 * ddt(V(age, vss)) - on + (1 - on + 1e-4) * V(age, vss);
 
         // TRISE FROM THE DAC LAW, THEN THE BYPASS HOLD
-        width = (w_min + w_code / (16 - code)) * (1 + (guard_ratio - 1) * guard_on);
+        // the DAC conducts 16 - code units, and guard_scale (16 - code + guard_units) with the guard
+        width = w_min + w_code / ((16 - code) * (1 - guard_on)
+                + guard_scale * (16 - code + guard_units) * guard_on);
         closed = on * `step((width + hold) * 1e9 - V(age, vss), 0.05);
 
         // the closed switches tie the gates to their lines, which shunts the signal

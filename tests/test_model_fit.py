@@ -60,6 +60,25 @@ def test_width_law_recovers_its_own_curve():
     assert error < 1e-9
 
 
+def test_guard_law_recovers_its_own_curve():
+    widths = {code: 0.2e-9 + 24e-9 / (0.32 * (16 - code + fit.GUARD_UNITS)) for code in (0, 8, 13)}
+    scale, error = fit.guard_law(widths, 0.2e-9, 24e-9)
+    assert scale == pytest.approx(0.32, rel=1e-6)
+    assert error < 1e-9
+
+
+def test_guard_law_reads_a_plain_ratio_as_a_poor_fit():
+    # a guard that only scales the unit current, 1.5 times the width at every code
+    widths = {code: 1.5 * (0.2e-9 + 24e-9 / (16 - code)) for code in (0, 8, 13)}
+    scale, error = fit.guard_law(widths, 0.2e-9, 24e-9)
+    assert error > 0.1
+
+
+def test_guard_law_refuses_a_width_within_the_fixed_part():
+    with pytest.raises(fit.FitError):
+        fit.guard_law({0: 0.1e-9, 8: 5e-9}, 0.2e-9, 24e-9)
+
+
 def test_needed_code_follows_the_width_law():
     params = {"gm_rl": 5.0, "vb1": 0.8, "delta": 0.06, "tau_fast": 2.8e-9, "tau_slow": 17e-9,
               "hold": 4.7e-9, "w_min": 0.1e-9, "w_code": 23e-9}

@@ -57,9 +57,11 @@ sw_en rises. A trial passes when the
 filtered drain is at or below the filtered replica, which reads high of the drain's final value by
 delta. The first trial is code 8, and a binary search of four trials finds the largest failing code.
 The applied code is one above it, or 0 when a fifth trial at code 0 passes. The logic then sets
-the guard, which widens the pulse by about 1.5 times, turns the replica off for good, raises
-cal_done and gates off its own clock. When code 15 fails, code 15 is applied and cal_fail is raised
-with cal_done. Calibration has been simulated with up to -20 dBm at rf_in (see the
+the guard, turns the replica off for good, raises cal_done and gates off its own clock. The guard
+lengthens the pulse about 2 times at code 0, 1.7 times at code 8 and not at all at code 13, so the
+hot corners, which calibrate near code 0, get the most margin, and the cold ones, where a code step
+is largest, are not stretched past their settling. Above code 13 the guarded pulse is shorter than
+the trial's. When code 15 fails, code 15 is applied and cal_fail is raised with cal_done. Calibration has been simulated with up to -20 dBm at rf_in (see the
 strong-signal figures).
 
 **Operation.** Once cal_done is high, sw drives the amplifier enable directly. Each rising edge of
@@ -69,7 +71,9 @@ on time.
 
 **Standby.** With Switch low after calibration, the headers, the bias reference and the replica
 are off, and the IP draws its standby current. Weak keepers hold the LNA and replica drains low
-and the bias rails at vdd, so a slot after a long idle starts as one after 350 ns off. The clock may keep running (the standby figures
+and the bias rails at vdd, so a slot after a long idle starts as one after 350 ns off. At 105 C
+the LNA header's leakage outweighs the drain keeper, and after a long idle the drain sits higher
+than after 350 ns off, so that first slot needs a longer pulse, which the guard gives. The clock may keep running (the standby figures
 are taken with it running), because the clock gate inside the IP stops it after calibration.
 
 ## Start-up sequence
@@ -84,8 +88,9 @@ An SoC must bring the IP up in this order:
 4. Start Switch no earlier than 250 ns after cal_done, so that the last trial's 350 ns off time
    is complete, and keep every later slot on the 500 ns grid with 150 ns on.
 
-A new reset calibrates again. Recalibration is needed after the die cools by a large step (see
-the cross-temperature figure below). The clock can be stopped after cal_done.
+A new reset calibrates again. The IP must be reset, and so recalibrated, after any fall in die
+temperature since the last calibration: a code found at 27 C fails at -40 C at tt, as a code found
+at 105 C does at ss and ff. The clock can be stopped after cal_done.
 
 ## Figures
 
@@ -216,20 +221,21 @@ corners are in [`calibration_records.md`](calibration_records.md).
 - **Mixer load.** rf_out is characterised into 200 fF in parallel with 5 kohm. A heavier load
   lowers Gv, and a different capacitance moves the buffer's roll-off.
 - **Supplies.** vdd and vdig range from 1.71 to 1.89 V, and every corner runs them at the same
-  level. vss is the one ground, because two grounds that both tap the substrate would be shorted.
+  level. A code found anywhere in that range holds at the other end of it with vdd and vdig
+  moved together, so the supply may move after calibration without a reset (the rows at the other
+  end of the supply range). vss is the one ground, because two grounds that both tap the substrate would be shorted.
   The on-state current is drawn in 150 ns bursts with a 14 mA peak at the start of each slot, so
   vdd needs local decoupling sized for that step.
 - **Clock.** 100 MHz from reset release until cal_done, with the rising edge as the active edge
   (the strobe is launched on the falling edge). The IP gates the clock off after calibration.
 - **Slot timing.** Calibration runs its trials with 150 ns on and 350 ns off, and the code is
   right for that timing. The figures hold for Switch on that grid. A slot after any longer idle
-  starts from the same state, because the gated drains and bias rails are held while off: the
-  first slot from the off-state operating point settles as later slots do (the wake-up after a
-  long idle in the table).
-- **Temperature.** A code found cold works hot (18.4 ns at ss, 11.9 ns at ff), but a code found
-  hot misses 20 ns cold (114.8 ns at ss, 120.9 ns at ff, least gain -7.41 and 3.53 dB, from the
-  in-use bench at the converged time-step control). Until that row is met, the SoC should reset
-  the IP, and so recalibrate it, after the die cools.
+  settles within 20 ns as well (the wake-up after a long idle in the table). Up to 27 C it starts
+  from the state of a slot after 350 ns off, because the gated drains and bias rails are held
+  while off; at 105 C the LNA drain is not held and the guard covers the longer need.
+- **Temperature.** The IP must be reset, and so recalibrated, after any fall in die temperature
+  since the last calibration: a code found at 27 C fails at -40 C at tt, as a code found at 105 C
+  does at ss and ff (the cross-temperature rows). A code found cold works hot.
 - **Strong signal.** Calibration at -20 dBm gives a good code. Operation at -20 dBm settles in 29.1
   ns at tt and 66.8 ns at ss_cold, because the closed bias switches rectify the signal.
 
