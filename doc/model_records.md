@@ -5,10 +5,9 @@ ports in the same order. Its parameters come from block simulations that `model/
 each corner through the model bench, on the extracted core. Every figure on this page comes from
 the model, except the transistor gain that it is compared with (extracted core).
 
-The figures are from `make model-sweep CORES=3` at commit 69e5731, run folder
-`build/model-sweep` of the model2 worktree. It fits the five corners and then runs the model at all
-16 codes with each corner's `model_card.sp`. The fit takes 32 to 41 s of CPU a corner (40.8 s at
-ff_cold), and the sweep about 4 s a corner.
+The figures are from `make model-sweep` at commit 336d728, run folder `build/model-sweep`. It
+fits the five corners and then runs the model at all 16 codes with each corner's `model_card.sp`.
+The fit takes 68 to 93 s of CPU a corner, with the five fits side by side on eight cores.
 
 ## Gain against the transistors
 
@@ -16,17 +15,19 @@ The model's .ac and the transistors' afe .ac (the ac bench's deck) at 2.44 GHz, 
 
 | Corner | Model Gv (dB) | Transistors Gv (dB) | gain_err_db |
 |---|---|---|---|
-| tt | 14.26 | 14.19 | 0.0696 |
-| ss_cold | 13.22 | 13.15 | 0.0717 |
-| ss_hot | 13.48 | 13.39 | 0.0812 |
-| ff_cold | 15.7 | 15.64 | 0.0621 |
-| ff_hot | 13.89 | 13.83 | 0.0587 |
+| tt | 14.26 | 14.18 | 0.0717 |
+| ss_cold | 13.22 | 13.14 | 0.0741 |
+| ss_hot | 13.48 | 13.39 | 0.0837 |
+| ff_cold | 15.7 | 15.64 | 0.0637 |
+| ff_hot | 13.89 | 13.83 | 0.0603 |
 
 ## Fitted settling law
 
 The trise width follows width = w_min + w_code / (16 - code), fitted on the pulse generator and
-DAC at codes 0, 4, 8, 12 and 15 with the bias block and the core as their loads. The guard ratio
-and the bypass hold are taken at code 8.
+DAC at codes 0, 4, 8, 12 and 15 with the bias block and the core as their loads. With the guard the
+DAC conducts guard_scale (16 - code + 6) units, and guard_scale is fitted at codes 0, 8 and 13
+with the guard on; its law error is the worst of the three widths. The bypass hold is taken at
+code 8.
 
 The gate error comes from the same blocks run with the real trise of codes 0 to 14, guard off. In
 each run the drain is read 0.3 ns after bypass falls, and its error is turned back into the
@@ -42,19 +43,19 @@ drops (by 5 dB in the model at tt, 4 dB in the wake run). g_on1 and g_on2 are th
 bias_sw block at the bias (RB's own conductance taken off). The on-state .ac runs with the
 switches open, so the gain figures above do not depend on them.
 
-| Corner | Width at code 8 (ns) | Law error (%) | Guard ratio | Hold (ns) | tau_fast (ns) | t_lag (ns) | tau_slow (ns) | Codes fitted | delta (mV) | g_on1 (mS) | g_on2 (mS) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.012 | 0.996 | 1.52 | 4.696 | 0.530 | 5.568 | 56.6 | 6 | 61.74 | 8.08 | 1.85 |
-| ss_cold | 3.406 | 0.956 | 1.534 | 5.948 | 0.864 | 8.965 | 62.1 | 2 | 42.95 | 3.23 | 0.88 |
-| ss_hot | 3.576 | 1.01 | 1.516 | 5.451 | 0.582 | 5.650 | 70.0 | 9 | 68.9 | 3.65 | 2.26 |
-| ff_cold | 2.515 | 0.931 | 1.521 | 3.918 | 0.602 | 5.108 | 48.1 | 3 | 59.52 | 16.6 | 1.40 |
-| ff_hot | 2.706 | 1.15 | 1.504 | 3.724 | 0.282 | 4.214 | 47.2 | 6 | 78.41 | 10.6 | 3.44 |
+| Corner | Width at code 8 (ns) | Law error (%) | guard_scale | Guard law error (%) | Hold (ns) | tau_fast (ns) | t_lag (ns) | tau_slow (ns) | Codes fitted | delta (mV) | g_on1 (mS) | g_on2 (mS) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.012 | 0.853 | 0.339 | 1.05 | 4.696 | 0.401 | 5.484 | 56.9 | 7 | 61.74 | 8.08 | 1.85 |
+| ss_cold | 3.405 | 0.616 | 0.327 | 1.73 | 5.948 | 0.920 | 7.853 | 59.6 | 3 | 42.95 | 3.23 | 0.88 |
+| ss_hot | 3.568 | 0.877 | 0.344 | 0.383 | 5.464 | 0.416 | 5.828 | 69.0 | 6 | 68.9 | 3.65 | 2.26 |
+| ff_cold | 2.524 | 0.987 | 0.338 | 2.99 | 3.914 | 0.373 | 5.435 | 48.3 | 3 | 59.52 | 16.6 | 1.40 |
+| ff_hot | 2.710 | 1.05 | 0.347 | 2.81 | 3.722 | 0.192 | 4.377 | 47.1 | 4 | 78.41 | 10.6 | 3.44 |
 
 The boost charges the gates at close to a constant current, so the error barely moves for the
-first 4 to 9 ns and then falls by e in about 0.3 to 0.9 ns. After the switches open the drain's
-residual decays over 47 to 70 ns, much slower than the unboosted gate's tail (RB C, 12 to 23 ns
-in the earlier fit). We have not traced which node sets this slow decay. At ss_cold only codes
-11 and 12 open inside the band, so the line there rests on two points.
+first 4 to 8 ns and then falls by e in about 0.2 to 0.9 ns. After the switches open the drain's
+residual decays over 47 to 69 ns, much slower than the unboosted gate's tail (RB C, 12 to 23 ns
+in the earlier fit). We have not traced which node sets this slow decay. At ss_cold and ff_cold
+only three codes open inside the band.
 
 ## Settling against code
 
@@ -66,25 +67,26 @@ calibration trial does.
 
 | code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 | 104.5 | 150.8 | 52.0 | 127.9 | 6.1 |
-| 1 | 96.7 | 150.8 | 32.0 | 125.4 | 6.6 P |
-| 2 | 86.5 | 150.8 | 18.4 | 122.5 | 6.6 P |
-| 3 | 73.0 | 150.8 | 9.0 | 118.4 | 6.6 P |
-| 4 | 56.6 | 150.8 | 9.4 | 112.7 | 7.0 P |
-| 5 | 27.5 | 150.8 | 9.8 P | 104.9 | 7.0 P |
-| 6 | 8.6 | 129.1 | 9.8 P | 92.2 | 7.4 P |
-| 7 | 9.0 | 123.8 | 10.7 P | 75.0 | 7.8 P |
-| 8 | 9.4 P | 113.1 | 11.1 P | 50.0 | 8.2 P |
-| 9 | 10.2 P | 91.0 | 11.9 P | 20.9 | 8.6 P |
-| 10 | 11.1 P | 45.5 | 12.7 P | 9.4 | 9.4 P |
-| 11 | 12.3 P | 14.3 | 14.3 P | 10.2 P | 10.7 P |
-| 12 | 13.9 P | 16.4 | 16.4 P | 11.9 P | 11.9 P |
-| 13 | 16.8 P | 19.7 P | 20.1 P | 14.3 P | 14.8 P |
-| 14 | 23.0 P | 26.6 P | 27.0 P | 19.3 P | 19.7 P |
-| 15 | 40.6 P | 47.1 P | 48.4 P | 33.6 P | 35.2 P |
+| 0 | 8.2 | 121.3 | 9.4 | 91.4 | 7.0 P |
+| 1 | 8.2 | 118.4 | 9.4 | 81.6 | 7.0 P |
+| 2 | 8.6 | 114.3 | 9.8 P | 68.0 | 7.4 P |
+| 3 | 8.6 | 109.4 | 9.8 P | 52.5 | 7.4 P |
+| 4 | 9.0 | 102.9 | 10.2 P | 29.1 | 7.4 P |
+| 5 | 9.0 | 94.7 | 10.7 P | 19.7 | 7.8 P |
+| 6 | 9.4 P | 83.6 | 10.7 P | 8.2 | 7.8 P |
+| 7 | 9.8 P | 69.3 | 11.1 P | 8.2 | 8.2 P |
+| 8 | 10.2 P | 51.2 | 11.5 P | 8.6 | 8.6 P |
+| 9 | 10.7 P | 30.3 | 11.9 P | 9.0 | 9.0 P |
+| 10 | 11.1 P | 13.1 | 12.7 P | 9.4 P | 9.4 P |
+| 11 | 11.5 P | 13.5 | 13.1 P | 9.8 P | 9.8 P |
+| 12 | 11.9 P | 14.3 P | 13.9 P | 10.2 P | 10.2 P |
+| 13 | 12.7 P | 15.2 P | 14.8 P | 10.7 P | 11.1 P |
+| 14 | 13.9 P | 16.4 P | 16.0 P | 11.5 P | 11.9 P |
+| 15 | 15.2 P | 18.0 P | 17.6 P | 12.7 P | 12.7 P |
 
-At low codes the mean sets the settle time, and 150.8 ns means that it never settles within the
-slot. At high codes the amplitude sets it, since the gain stays low until the switches open.
+Below the passing codes at ss_cold and ff_cold the mean sets the settle time. The guarded width
+grows little above code 12, so the top codes settle within 18 ns at every corner; the amplitude
+sets the time there, since the gain stays low until the switches open.
 
 ![Settle time against code, model](model_sweep.png)
 
